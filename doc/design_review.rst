@@ -1,0 +1,131 @@
+Design review
+=============
+
+This table holds the findings of a review of the sensor plan made before any design work (D1 to D15) and of a second review of the corrected plan (R1 to R4). Each row gives the failing case, its severity, the fix or the reason for the result, and the test or run that covers it.
+
+The figures of D1 to D15 come from hand analysis and single-device ngspice runs on the kit's combined models made for the first review, and the covering tests will make them again. The figures of R1 to R4 were made by the probe named in the row, run from the project root. No covering test exists yet, so every row is open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 14 8
+
+   * - ID
+     - severity
+     - failing case
+     - fix
+     - covering test or run
+     - status
+   * - D1
+     - blocking
+     - With M5 in the source of the diode-connected pfet, the PTAT loop has a loop gain of 1 + ln K (3.1 at K = 8). The operating point is then unstable at every corner, and an operating-point run still converges on it.
+     - M3 is the diode on VDD, M5 sits in the source of the mirror output M4, and M2 is the nfet diode. The loop gain becomes 1/(1 + ln K).
+     - Loop gain printed by the sizing code. VDD-ramp transient of ptat_bias at tt, ss and ff.
+     - open: sizing loop-gain print, ptat_bias ramp bench
+   * - D2
+     - serious
+     - The time fraction (f_H - f_t)/(f_H - f_L) was taken for mu, but the counter counts once per DCO cycle. At q = 0.70 and mu = 0.5 the true r is 0.8235 and not 0.850, and the 3% residual slope leaves about 3 C after trim.
+     - The per-cycle relation mu = (1/f_t - 1/f_H)/(1/f_L - 1/f_H) is used with its exact inverse r = q/(q + mu(1 - q)).
+     - Unit test at q = 0.70 and mu = 0.5. Event model against the closed form. Lock-run mu taken back to temperature.
+     - open: loop unit test, event-model test, lock bench
+   * - D3
+     - serious
+     - The coarsest resolution step falls at 85 C and not at -40 C. With f_t = 40 kHz at ss and -40 C it is 0.47 C/LSB at 85 C, and a current that follows T^0.5 takes it over 0.5.
+     - The step is evaluated every 5 C at every corner and the rings are sized for the worst one. The starting point is an f_t of at least 48 kHz at ss and -40 C.
+     - Sizing table of the step. Resolution row of the transfer bench.
+     - open: sizing resolution table, transfer resolution row
+   * - D4
+     - serious
+     - At tt and 27 C the drain current of a weak-inversion nfet (L = 10 um) rises 7.7% as VDD goes up by 0.3 V. ln K and I_B move while the CTAT part of I_s does not, and the reading moves 5 to 9 C from 0.9 to 1.2 V against the specification's 3 C.
+     - Low-voltage cascodes are placed on the ratio-setting devices and on every mirror output that forms I_t, I_s or the CTAT bias.
+     - Change of I_t/I_s from 0.9 to 1.2 V printed against 0.3%. Schematic bench of ptat_bias. supply_shift row.
+     - open: sizing supply print, ptat_bias supply bench, transfer supply_shift row
+   * - D5
+     - serious
+     - Size faults were planned as patches on the generated device table, which make writes again. The narrowed pull-down may already sit at the 0.42 um floor, and the fault with L halved was allowed to fail a different row.
+     - Size faults are planted in the sizing source with build = "make". The sizing code reports the pull-down width at which the pattern fails. A fault that misses its named row stays in as a listed miss.
+     - Fault entries on spec:supply_current and spec:low_side.
+     - open: resistor_length_halved and pulldown_narrowed faults
+   * - D6
+     - blocking
+     - The CTAT pfet on the shared gate line carries a whole V_GS (0.376 V at ss and -40 C) with only 0.10 to 0.20 V of overdrive. It saturates, I_s tracks I_B and the reading goes flat.
+     - The CTAT resistor sees only a fraction of V_GS, with V_SD below a third of V_ov, and M5 follows the same rule, which bounds K. The plan took the fraction from a composite-MOS divider, and R2 replaces that divider.
+     - V_SD/V_ov printed for every triode device, failing above 0.5. Transfer bench.
+     - open: sizing V_SD/V_ov print, transfer bench
+   * - D7
+     - serious
+     - When the Cm switch opens with the stage node high, the next fall drives the bottom plate to -0.6 to -1.0 V and the off nfet conducts. Every 1-to-0 step of b_o gains 4 to 11% of T_H, and mu bends by 0.05 to 0.13 in mid-range.
+     - In the out state the bottom plate is tied to the stage node through a transmission gate. b_o changes while the Cm node is low.
+     - Lock run at tt and 27 C near mu = 0.5, a row of our own, with the lowest bottom-plate voltage reported.
+     - open: lock bench at tt and 27 C
+   * - D8
+     - serious
+     - A native start-up pull-up with its gate at VSS passes 3 to 12 nA at ff and 85 C, and the kit models it only up to L = 0.9 um. The current enters M1 and pulls V_PTAT down, which costs 6 to 7 C at the hot end.
+     - The pull-up is two stacked pfet_01v8_lvt with L of at least 2 um. No native device is used where an off state is needed.
+     - Off current printed against 1% of the M1 current at ff and 85 C.
+     - open: sizing start-up leakage print
+   * - D9
+     - blocking
+     - An off pfet_01v8_lvt of W = 0.42 um at ff and 85 C leaks 216 nA at L = 0.35 um and 1.0 V, and 343 nA at 1.8 V. About 15 off pfets in the logic add up to some 3 uA against the specification's 400 nA.
+     - Every pfet_01v8_lvt on 1.0 V has L of at least 2 um and every one on 1.8 V at least 4 um. Both floors are limits of the device table.
+     - Sum of worst-state off currents for each cell at ff and 85 C against its budget. Supply row.
+     - open: sizing leakage sums, supply bench
+   * - D10
+     - blocking
+     - At ff and 85 C a ring switching pfet of L = 0.35 or 0.5 um leaks as much as the 10 to 13 nA starve current. At L = 2 um and ff, 70 C the leak still shifts r by 0.44% (2.5 C), because the TCO and the DCO run at different currents.
+     - Ring switching pfets have L of at least 4 um, and their gate capacitance is carried in C_ring and q.
+     - I_leak/I_t and I_leak/I_s printed at ff, 70 and 85 C. Trim row of the transfer bench.
+     - open: sizing ring leakage print, transfer trim_error row
+   * - D11
+     - serious
+     - In the level shifter at ff and 85 C with VDDL = 1.2 V, the pfet of the low-side inverter leaks 248 nA against the specification's 20 nA.
+     - The inverter pfet has L of at least 2 um and every VDDH pfet at least 4 um. Both input states are summed.
+     - Static row at ff_hot. Hand sum of leakages against ngspice DC.
+     - open: level_shifter static bench, leakage cross-check
+   * - D12
+     - serious
+     - About 990 ring frequency points and 42 whole-sensor transients, with 6 to 9 s for every ngspice start, take over 45 minutes of CI on 2 cores.
+     - The TCO and both DCO states share one netlist, all temperatures of a corner run in one ngspice process, and TRIM is found from two codes and the 1/C law.
+     - Each bench timed on two pinned cores when it lands, with the measured table kept in the issue tracker.
+     - open: bench timing on two cores
+   * - D13
+     - minor
+     - The plan kept met3 clear over the MiM banks, but met3 is the bottom plate of cap_mim_m3_1 and the top plate reaches met4 through via3.
+     - met4 is kept off the banks except for the top-plate straps.
+     - DRC and LVS of mim_array.
+     - open: mim_array DRC and LVS
+   * - D14
+     - minor
+     - The plan called the MiM unit a few femtofarads. Magic's smallest unit is 2 x 2 um, about 9.2 fF (7.5 to 11.2 fF over the cap corners).
+     - The unit size is corrected. TRIM is coarse and the stored gain does the fine part.
+     - Sizing table of the TRIM and CM steps.
+     - open: sizing TRIM and CM table
+   * - D15
+     - minor
+     - Headroom was planned at ss, -40 C and 0.9 V, where V_SG6 may reach only 0.82 V and the overdrive of M5 falls to 0.10 V. The specification holds 1.0 V over temperature and 0.9 V only at 27 C.
+     - Headroom is checked at ss, -40 C, 1.0 V and at ss, 27 C, 0.9 V. The ss, -40 C, 0.9 V point runs with the other crossings outside CI, and a failure there becomes a row or is listed.
+     - Sizing headroom table. Crossing study.
+     - open: sizing headroom table, crossing study
+   * - R1
+     - serious
+     - Of a 165 fF DCO load with Cm out, 42 fF is gate capacitance, so q = 0.70 needs Cm = 71 fF. At cap low the MiM part falls 18% and the gates do not, so q rises to about 0.712. The tag stores only TRIM and g and must invert with 0.70. The case holds. With f_t following T^0.6, f_H 5% above f_t at 85 C and g set at 30 C, a chip with q = 0.712 reads 2.53 C low at -30 C and 2.26 C high at 70 C. The load split above gives q = 0.7113 and errors of -2.38 and +2.12 C. Inverting with the chip's own q leaves no error, so a transfer bench that uses each corner's q would pass a failing sensor.
+     - The reading uses one design-constant q at every corner and Monte Carlo sample, in the behavioural model and in both transfer benches. If trim_error then fails, a way to measure q at trim is added.
+     - ``python3 benches/probes/review_case1.py``. trim_error rows of transfer and transfer_mc with the design q.
+     - open: transfer and transfer_mc with the design q
+   * - R2
+     - blocking
+     - The composite-MOS divider of D6 (two series pfets with a common gate in weak inversion) does not give a fraction of V_GS. With S2/S1 = 4 (pfet_01v8_lvt, W = 1 um, L = 4 um, tt) and 5 nA in the gate-line diode, V_SG falls from 489 to 235 mV from -40 to 85 C while the tap rises from 61 to 71 mV. A 25-fold change of gate-line current moves V_SG by 154 to 188 mV and the tap by only 11 to 17 mV. The tap follows temperature and not V_GS, so the CTAT term of I_s would follow I_t. The run does not bear out the exact figure V_T ln(1 + S2/S1), however. The tap sits at 1.4 to 1.9 times V_T ln 5 (32 to 50 mV) and rises 16% over the range against 54% for a true PTAT voltage.
+     - V_GS is divided by a string of equal diode-connected pfets, each in its own well. The string carries only picoamps at about 60 mV a device, so the tap is buffered to drive the resistor. A schematic-level temperature sweep of I_t/I_s runs before the bias layout.
+     - ``ngspice -b benches/probes/review_case2.sp``. ptat_bias schematic sweep of I_t/I_s from -40 to 85 C. Transfer bench.
+     - open, not built yet
+   * - R3
+     - serious
+     - BO is launched by the rising DCO edge, which is also exported as CLK, the count strobe, and no sampling edge is specified, so a baseband designer will likely use the rising one. BO and CLK pass through separate level shifters, which fall quickly through the pull-down and rise slowly through the long pfet. With 100 ns rise, 20 ns fall and 30 ns from clock to BO, the strobe arrives at 100 ns, a new 1 at 130 ns and a new 0 at 50 ns. For the stream 1010 at mu = 0.5 every strobe then reads 0. Nothing is simulated, because the level shifter is not built yet.
+     - The baseband samples BO on the falling edge of the shifted CLK, and the behavioural Verilog and the datasheet use that edge. Setup and hold are checked once through both level shifters.
+     - Setup and hold run of BO against CLK through both level shifters. Verilog testbench and datasheet.
+     - open, not built yet
+   * - R4
+     - serious
+     - trim_error is computed from static ring frequencies and leaves out any period error from switching Cm. Only the lock runs see that error, and there mu may differ from the model by 0.02 while slip_cycles stays at zero. The case holds. With q = 0.70 and f_t following T^0.6, mu falls by 0.0076, 0.0054 and 0.0044 per C at -30, 27 and 70 C, so 0.02 is worth 2.6, 3.7 and 4.6 C. The 0.01 step of a 100-cycle count is worth 1.3, 1.8 and 2.3 C.
+     - In the lock runs each DCO period is measured from its present and previous b_o, and these periods are fed to the behavioural model.
+     - ``python3 benches/probes/review_case4.py``. Lock bench at -30 and 70 C and at tt, 27 C.
+     - open, not built yet

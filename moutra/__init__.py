@@ -1,0 +1,1 @@
+"""Layout primitives and sizing for the Moutra temperature sensor on sky130A."""

@@ -1,0 +1,49 @@
+# Moutra
+
+Moutra is a nanowatt temperature sensor for a passive sensor tag on sky130A, the
+level shifter that hands its bitstream from the 1.0 V domain to 1.8 V logic, and
+`moutra`, the Python library of layout primitives that draws both. Transistors
+and capacitors come from Magic's device generators (Tcl written by Python), and
+placement and wiring are done with klayout.db. Schematics are drawn in xschem.
+
+## Building and testing
+
+`make` builds every netlist and layout from source into `build/`. Nothing under
+`build/` is committed.
+
+`make ci` is the test command. It builds, runs the unit tests and the layout
+checks, signs off the configurations under `signoff/`, and prints the open items
+of `signoff/pending`. `.ci/run` installs what CI needs and calls `make ci`.
+
+| target | what it does |
+|---|---|
+| `make` | netlists (xschem) and layouts (Magic, klayout.db) of every cell |
+| `make test` | pytest |
+| `make check-layout` | dummy, centroid and guard-ring checks on every layout built |
+| `make signoff-primitives` | `signoff run signoff/primitives.toml` |
+| `make pending` | prints the open items |
+| `make ci` | all of the above |
+
+## Tools
+
+The project needs these tools on PATH: Magic, Netgen, KLayout, xschem, ngspice
+and `signoff`, with the sky130A kit under `$PDK_ROOT`. `signoff` is the sign-off
+command of the machine; the project configures it and never re-implements its
+checks. A design is signed off only when the last line of `signoff run` reads
+`SIGNOFF PASS`. A last line of `SIGNOFF OPEN` means that everything that failed
+is on the pending list, which is not a sign-off.
+
+The Python packages are numpy, sympy and klayout, with pytest for the tests.
+Every package that the specification names is served by PyPI, so nothing was
+replaced.
+
+## Layout
+
+| folder | contents |
+|---|---|
+| `moutra/` | the Python package: devices, geometry, primitives, checks |
+| `xschem/` | schematics and the xschemrc |
+| `benches/` | ngspice testbenches |
+| `signoff/` | sign-off configurations, the locked limits and the pending list |
+| `doc/` | design notes and the design review table |
+| `tests/` | pytest; `tests/cases` for inputs we write, `tests/fixtures` for files taken from elsewhere, `tests/faults` for planted faults |

@@ -217,3 +217,28 @@ def test_no_devices_fails(tmp_path, capsys):
     assert "no transistors found in wires" in lines
     assert lines[-1] == "FAIL wires"
     assert status == 1
+
+
+def _unit(x: float, y: float, drain: str):
+    from moutra.checks.extract import Device
+
+    return Device("n", x, y, "G", "VSS", drain)
+
+
+@pytest.mark.parametrize("offset, passes", [(0.005, True), (0.0056, False), (-0.005, True), (-0.0056, False)])
+def test_centroid_limit_is_one_grid_step(offset, passes):
+    from moutra.checks import check_centroid
+
+    devices = [_unit(0.0, 0.0, "DA"), _unit(2.0, 0.0, "DA"), _unit(1.0 + offset, 0.0, "DB")]
+    assert (check_centroid(devices) == []) is passes
+
+
+def test_row_ends_need_dummies_in_both_orders():
+    from moutra.checks import check_dummies
+    from moutra.checks.extract import Device
+
+    dummy = Device("n", 0.0, 0.0, "VSS", "VSS", "VSS")
+    active = _unit(1.0, 0.0, "DA")
+    assert check_dummies([dummy, active, Device("n", 2.0, 0.0, "VSS", "VSS", "VSS")], {"DA", "DB", "G"}) == []
+    assert check_dummies([active, Device("n", 2.0, 0.0, "VSS", "VSS", "VSS")], {"DA", "DB", "G"}) == ["no dummy at the left end of row 1"]
+    assert check_dummies([dummy, _unit(1.0, 0.0, "DB")], {"DA", "DB", "G"}) == ["no dummy at the right end of row 1"]

@@ -46,13 +46,9 @@ def normalise(name: str, **params) -> tuple:
         raise DeviceError(f"unknown device {name}; known devices are {', '.join(sorted(DEVICES))}")
     if DEVICES[name] == "mos":
         params = {**MOS_DEFAULTS, **params}
-        for key in ("w", "l"):
-            if key not in params:
-                raise DeviceError(f"{name} needs {key}")
-    else:
-        for key in ("w", "l"):
-            if key not in params:
-                raise DeviceError(f"{name} needs {key}")
+    for key in ("w", "l"):
+        if key not in params:
+            raise DeviceError(f"{name} needs {key}")
     _check_limits(name, params)
     return tuple(sorted((key, _plain(value)) for key, value in params.items()))
 
@@ -112,7 +108,7 @@ def generate(requests: list, cache: Path | None = None) -> list:
     cache.mkdir(parents=True, exist_ok=True)
     keyed = []
     for name, params in requests:
-        params = normalise(name, **params) if isinstance(params, dict) else normalise(name, **dict(params))
+        params = normalise(name, **dict(params))
         keyed.append((name, params, cache_key(name, params)))
 
     missing = {key: (name, params) for name, params, key in keyed if not (cache / f"{key}.gds").exists()}

@@ -139,7 +139,8 @@ def matched_pair(
     # ring and rail
     inner = extent.enlarged(RING_MARGIN, RING_MARGIN)
     lowest = min(y for spans in buses.values() for _, _, y in spans) - BUS_WIDTH / 2 - RING_MARGIN
-    inner = box(inner.left, min(inner.bottom, lowest), max(inner.right, (columns_x[-1] + COLUMN_WIDTH / 2 + RING_MARGIN) if multirow else inner.right), inner.top)
+    right = columns_x[-1] + COLUMN_WIDTH / 2 + RING_MARGIN if multirow else inner.right
+    inner = box(inner.left, min(inner.bottom, lowest), max(inner.right, right), inner.top)
     ring = guard_ring(cell.layout, inner, "ntap" if pmos else "ptap", pin=rail, name=f"{name}_ring")
     cell.place(ring.cell)
     ring_x = ring_metal_centre(inner)

@@ -7,8 +7,9 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from moutra.checks import extract, rows
+from moutra.checks import check_centroid, check_dummies, extract, rows
 from moutra.checks.__main__ import main
+from moutra.checks.extract import Device
 from moutra.primitives.matched_pair import matched_pair
 from moutra.samples import SAMPLES
 
@@ -220,23 +221,16 @@ def test_no_devices_fails(tmp_path, capsys):
 
 
 def _unit(x: float, y: float, drain: str):
-    from moutra.checks.extract import Device
-
     return Device("n", x, y, "G", "VSS", drain)
 
 
 @pytest.mark.parametrize("offset, passes", [(0.005, True), (0.0056, False), (-0.005, True), (-0.0056, False)])
 def test_centroid_limit_is_one_grid_step(offset, passes):
-    from moutra.checks import check_centroid
-
     devices = [_unit(0.0, 0.0, "DA"), _unit(2.0, 0.0, "DA"), _unit(1.0 + offset, 0.0, "DB")]
     assert (check_centroid(devices) == []) is passes
 
 
 def test_row_ends_need_dummies_in_both_orders():
-    from moutra.checks import check_dummies
-    from moutra.checks.extract import Device
-
     dummy = Device("n", 0.0, 0.0, "VSS", "VSS", "VSS")
     active = _unit(1.0, 0.0, "DA")
     assert check_dummies([dummy, active, Device("n", 2.0, 0.0, "VSS", "VSS", "VSS")], {"DA", "DB", "G"}) == []

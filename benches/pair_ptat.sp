@@ -24,9 +24,9 @@ meas dc vg_a_10n find v(g) when log_a=-8
 meas dc vg_b_10n find v(g) when log_b=-8
 meas dc vg_b_1n find v(g) when log_b=-9
 
-* The slope grows from about 86 to 100 mV a decade between 1 and 100 nA at tt,
-* so we take it over the decade below 10 nA. That decade spans the same current
-* density range as the pair (B at 1.25 to 10 nA per unit).
+* The slope steepens above 10 nA as B leaves weak inversion, so we take it over
+* the decade below 10 nA. That decade spans the same current density range as
+* the pair (B at 1.25 to 10 nA per unit).
 let vt = boltz * (v(celsius)[0] - kelvin) / echarge
 let eta = (vg_b_10n - vg_b_1n) / (vt * ln(10))
 let dvgs_mv = 1000 * (vg_b_10n - vg_a_10n)

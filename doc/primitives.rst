@@ -80,8 +80,8 @@ ties both gates, holds both drains at 0.5 V and sweeps the gate. It finds the
 gate voltage at which each device carries 10 nA, so A runs at one eighth of B's
 current density, and compares the difference with ηV_T ln 8. η is taken from the
 same run as the slope of B between 1 and 10 nA, which is the density range that
-the pair spans. The slope rises from about 86 to 100 mV a decade between 1 and
-100 nA at tt, so a decade further up would give a wrong η.
+the pair spans. The slope steepens above 10 nA as B leaves weak inversion, so
+a decade further up would give a wrong η.
 
 Results on the extracted layouts, from ``make ci`` (signoff 1.6c, 2026-12-22):
 

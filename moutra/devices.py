@@ -1,6 +1,7 @@
 """Kit devices from Magic's generators, cached as GDS by their parameters."""
 
 import hashlib
+import math
 import os
 import shutil
 import subprocess
@@ -59,22 +60,39 @@ def _plain(value):
     return value
 
 
-def _check_limits(name: str, params: dict) -> None:
-    width, length = float(params["w"]), float(params["l"])
-    if width <= 0 or length <= 0:
-        raise DeviceError(f"{name} needs a positive w and l, not w={width} l={length}")
+# sizes that have a model in the kit's combined library, per transistor in um
+MODEL_RANGES = {
+    "nfet_01v8_lvt": {"w": (0.42, None), "l": (0.15, 20.0)},
+    "pfet_01v8_lvt": {"w": (0.42, None), "l": (0.35, 20.0)},
+    "nfet_03v3_nvt": {"w": (0.42, 101.0), "l": (0.5, 0.908)},
+    "cap_mim_m3_1": {"w": (2.0, None), "l": (2.0, None)},
+}
+LIMIT_TOLERANCE = 1e-9
 
-    # sizes with no model in the kit's combined library
-    if name == "nfet_01v8_lvt" and width < 0.42 - 1e-9:
-        raise DeviceError(f"nfet_01v8_lvt w={width} um is narrower than 0.42 um, which has no model")
-    if name == "pfet_01v8_lvt" and length < 0.35 - 1e-9:
-        raise DeviceError(f"pfet_01v8_lvt l={length} um is shorter than 0.35 um")
-    if name in ("nfet_01v8_lvt", "pfet_01v8_lvt") and length > 20 + 1e-9:
-        raise DeviceError(f"{name} l={length} um is longer than 20 um, which has no model; stack devices instead")
-    if name == "nfet_03v3_nvt" and length < 0.5 - 1e-9:
-        raise DeviceError(f"nfet_03v3_nvt l={length} um is shorter than 0.5 um")
-    if name == "cap_mim_m3_1" and min(width, length) < 2 - 1e-9:
-        raise DeviceError(f"cap_mim_m3_1 {width} x {length} um is smaller than 2 x 2 um")
+
+def size_problems(name: str, w: float, l: float) -> list:
+    """What keeps a size from having a model, or an empty list."""
+    if name not in DEVICES:
+        return [f"unknown device {name}; known devices are {', '.join(sorted(DEVICES))}"]
+    width, length = float(w), float(l)
+    if not (width > 0 and length > 0) or math.isinf(width) or math.isinf(length):
+        return [f"{name} needs a positive w and l, not w={width} l={length}"]
+
+    problems = []
+    for key, value in (("w", width), ("l", length)):
+        low, high = MODEL_RANGES[name][key]
+        if value < low - LIMIT_TOLERANCE:
+            problems.append(f"{name} {key}={value:.10g} um is below {low:g} um, which has no model")
+        if high is not None and value > high + LIMIT_TOLERANCE:
+            advice = "; stack devices instead" if key == "l" and DEVICES[name] == "mos" else ""
+            problems.append(f"{name} {key}={value:.10g} um is above {high:g} um, which has no model{advice}")
+    return problems
+
+
+def _check_limits(name: str, params: dict) -> None:
+    problems = size_problems(name, params["w"], params["l"])
+    if problems:
+        raise DeviceError("; ".join(problems))
 
 
 def cache_key(name: str, params: tuple) -> str:

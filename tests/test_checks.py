@@ -7,15 +7,15 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from moutra.build import pair_sizes
 from moutra.checks import check_centroid, check_dummies, extract, rows
 from moutra.checks.__main__ import main
 from moutra.checks.extract import Device
 from moutra.primitives.matched_pair import matched_pair
-from moutra.samples import SAMPLES
+from moutra.sizing import samples
 
 REPO = Path(__file__).resolve().parents[1]
 SAMPLE_CELLS = ("pair_interdigitated", "pair_ratio")
-SIZES = ("device", "w", "l", "units_a", "units_b", "style")
 TAP = (65, 44)
 LICON = (66, 44)
 SIDES = ("left", "right", "bottom", "top")
@@ -24,7 +24,7 @@ SIDES = ("left", "right", "bottom", "top")
 @pytest.fixture(scope="session")
 def cells(tmp_path_factory, device_cache):
     folder = tmp_path_factory.mktemp("gds")
-    variants = {name: {key: SAMPLES[name][key] for key in SIZES} for name in SAMPLE_CELLS}
+    variants = {name: pair_sizes(samples.rows(), name) for name in SAMPLE_CELLS}
     variants["pair_pfet"] = {"device": "pfet_01v8_lvt", "units_a": 2, "units_b": 2}
     variants["pair_a_left"] = {"pattern": "DAAAABBBBD"}
     variants["pair_b_left"] = {"pattern": "DBBBBAAAAD"}
@@ -85,8 +85,9 @@ def test_devices_found(cells):
     layout, top = load(cells["pair_ratio"])
     devices, findings = extract(layout, top)
     active = [device for device in devices if device.gate == "G"]
+    sizes = pair_sizes(samples.rows(), "pair_ratio")
     assert findings == []
-    assert len(active) == SAMPLES["pair_ratio"]["units_a"] + SAMPLES["pair_ratio"]["units_b"]
+    assert len(active) == sizes["units_a"] + sizes["units_b"]
     assert {device.kind for device in devices} == {"n"}
 
 

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Sizes and unit counts come from build/device_table.tcl.
+T {Model, sizes and unit counts come from build/sizing/device_table.tcl.
 The LVS netlist also carries mult, so the kit's mismatch
 term scales with the unit count.} -200 140 0 0 0.3 0.3 {}
 N 20 -80 20 -30 {lab=DA}
@@ -17,32 +17,32 @@ N 20 80 260 80 {lab=VSS}
 N 20 0 60 0 {lab=VSS}
 N 260 0 300 0 {lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=MA
-W="tcleval($::dev(pair_interdigitated,w))"
-L="tcleval($::dev(pair_interdigitated,l))"
+W="tcleval($::dev(pair_interdigitated,MA,w))"
+L="tcleval($::dev(pair_interdigitated,MA,l))"
 nf=1
-mult="tcleval($::dev(pair_interdigitated,units_a))"
+mult="tcleval($::dev(pair_interdigitated,MA,units))"
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
+model="tcleval($::dev(pair_interdigitated,MA,model))"
 spiceprefix=X
 lvs_format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf mult=@mult m=@mult"
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 240 0 0 0 {name=MB
-W="tcleval($::dev(pair_interdigitated,w))"
-L="tcleval($::dev(pair_interdigitated,l))"
+W="tcleval($::dev(pair_interdigitated,MB,w))"
+L="tcleval($::dev(pair_interdigitated,MB,l))"
 nf=1
-mult="tcleval($::dev(pair_interdigitated,units_b))"
+mult="tcleval($::dev(pair_interdigitated,MB,units))"
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
+model="tcleval($::dev(pair_interdigitated,MB,model))"
 spiceprefix=X
 lvs_format="@spiceprefix@name @pinlist sky130_fd_pr__@model L=@L W=@W nf=@nf mult=@mult m=@mult"
 }

@@ -1,0 +1,1 @@
+"""Hand analysis that sizes the sensor and writes the device table."""

@@ -8,8 +8,11 @@ placement and wiring are done with klayout.db. Schematics are drawn in xschem.
 
 ## Building and testing
 
-`make` builds every netlist and layout from source into `build/`. Nothing under
-`build/` is committed.
+`make` runs the sizing code and builds every netlist and layout from its device
+table into `build/`. Nothing under `build/` is committed, except that the device
+table and the sizing notes are also kept as `design/device_table.csv` and
+`doc/sizing.rst`, so a change of size shows up in review. `make ci` fails when
+they differ from a fresh build, and `make update-generated` refreshes them.
 
 `make ci` is the test command. It builds, runs the unit tests and the layout
 checks, signs off the configurations under `signoff/`, and prints the open items
@@ -17,7 +20,9 @@ of `signoff/pending`. `.ci/run` installs what CI needs and calls `make ci`.
 
 | target | what it does |
 |---|---|
-| `make` | netlists (xschem) and layouts (Magic, klayout.db) of every cell |
+| `make` | device table (`python3 -m moutra.sizing build/sizing`), netlists (xschem) and layouts (Magic, klayout.db) of every cell |
+| `make check-generated` | compares `design/device_table.csv` and `doc/sizing.rst` with the freshly built copies |
+| `make update-generated` | copies the freshly built table and sizing notes over the committed copies |
 | `make test` | pytest |
 | `make check-layout` | dummy, centroid and guard-ring checks on every layout built |
 | `make signoff-primitives` | `signoff run signoff/primitives.toml` |
@@ -41,7 +46,8 @@ replaced.
 
 | folder | contents |
 |---|---|
-| `moutra/` | the Python package: devices, geometry, primitives, checks |
+| `moutra/` | the Python package: devices, geometry, primitives, checks, sizing |
+| `design/` | the committed copy of the generated device table |
 | `xschem/` | schematics and the xschemrc |
 | `benches/` | ngspice testbenches |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |

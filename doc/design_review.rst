@@ -1,9 +1,9 @@
 Design review
 =============
 
-This table holds the findings of a review of the sensor plan made before any design work (D1 to D15) and of a second review of the corrected plan (R1 to R4). Each row gives the failing case, its severity, the fix or the reason for the result, and the test or run that covers it.
+This table holds the findings of a review of the sensor plan made before any design work (D1 to D15), of a second review of the corrected plan (R1 to R4), and of the I_s study of the bias (R5 and R6), which found faults in the plan itself. Each row gives the failing case, its severity, the fix or the reason for the result, and the test or run that covers it.
 
-The figures of D1 to D15 come from hand analysis and single-device ngspice runs on the kit's combined models made for the first review, and the covering tests will make them again. The figures of R1 to R4 were made by the probe named in the row, run from the project root. No covering test exists yet, so every row is open.
+The figures of D1 to D15 come from hand analysis and single-device ngspice runs on the kit's combined models made for the first review, and the covering tests will make them again. The figures of R1 to R6 were made by the probe named in the row, run from the project root. Figures quoted as from the sizing notes are printed by ``make sizing`` into the generated sizing notes. A row is closed only by a transistor-level bench of the laid-out cell, so every row is still open or partly covered.
 
 .. list-table::
    :header-rows: 1
@@ -20,7 +20,7 @@ The figures of D1 to D15 come from hand analysis and single-device ngspice runs 
      - With M5 in the source of the diode-connected pfet, the PTAT loop has a loop gain of 1 + ln K (3.1 at K = 8). The operating point is then unstable at every corner, and an operating-point run still converges on it.
      - M3 is the diode on VDD, M5 sits in the source of the mirror output M4, and M2 is the nfet diode. The loop gain becomes 1/(1 + ln K).
      - Loop gain printed by the sizing code. VDD-ramp transient of ptat_bias at tt, ss and ff.
-     - open: sizing loop-gain print, ptat_bias ramp bench
+     - partly covered: the sizing notes print a loop gain of 0.75 to 0.80 at every corner from -40 to 85 C (make sizing), so the point is stable but near the weak-inversion degeneracy; the ramp of the bias netlist is in the bias cross-check tests, and the ptat_bias bench is not built yet
    * - D2
      - serious
      - The time fraction (f_H - f_t)/(f_H - f_L) was taken for mu, but the counter counts once per DCO cycle. At q = 0.70 and mu = 0.5 the true r is 0.8235 and not 0.850, and the 3% residual slope leaves about 3 C after trim.
@@ -38,7 +38,7 @@ The figures of D1 to D15 come from hand analysis and single-device ngspice runs 
      - At tt and 27 C the drain current of a weak-inversion nfet (L = 10 um) rises 7.7% as VDD goes up by 0.3 V. ln K and I_B move while the CTAT part of I_s does not, and the reading moves 5 to 9 C from 0.9 to 1.2 V against the specification's 3 C.
      - Low-voltage cascodes are placed on the ratio-setting devices and on every mirror output that forms I_t, I_s or the CTAT bias.
      - Change of I_t/I_s from 0.9 to 1.2 V printed against 0.3%. Schematic bench of ptat_bias. supply_shift row.
-     - open: sizing supply print, ptat_bias supply bench, transfer supply_shift row
+     - open: the sizing notes print a change of I_t/I_s of at most 0.011 % from 0.9 to 1.2 V by hand, counting only the drain-induced shift left under each cascode; the study probe measured up to 0.49 % for the chosen generator with ideal cascode offsets (I_s study in the sizing notes); no ptat_bias supply bench yet
    * - D5
      - serious
      - Size faults were planned as patches on the generated device table, which make writes again. The narrowed pull-down may already sit at the 0.42 um floor, and the fault with L halved was allowed to fail a different row.
@@ -50,7 +50,7 @@ The figures of D1 to D15 come from hand analysis and single-device ngspice runs 
      - The CTAT pfet on the shared gate line carries a whole V_GS (0.376 V at ss and -40 C) with only 0.10 to 0.20 V of overdrive. It saturates, I_s tracks I_B and the reading goes flat.
      - The CTAT resistor sees only a fraction of V_GS, with V_SD below a third of V_ov, and M5 follows the same rule, which bounds K. The plan took the fraction from a composite-MOS divider, and R2 replaces that divider.
      - V_SD/V_ov printed for every triode device, failing above 0.5. Transfer bench.
-     - open: sizing V_SD/V_ov print, transfer bench
+     - covered by hand analysis: V_SD/V_ov is printed for M5 and R7 at ss, -40 C, 1.0 V and ff, 85 C, 1.2 V, and both stay at or below 0.5 with a tap of V_SG6/10 (sizing notes, Triode devices); the transfer bench does not exist yet
    * - D7
      - serious
      - When the Cm switch opens with the stage node high, the next fall drives the bottom plate to -0.6 to -1.0 V and the off nfet conducts. Every 1-to-0 step of b_o gains 4 to 11% of T_H, and mu bends by 0.05 to 0.13 in mid-range.
@@ -62,7 +62,7 @@ The figures of D1 to D15 come from hand analysis and single-device ngspice runs 
      - A native start-up pull-up with its gate at VSS passes 3 to 12 nA at ff and 85 C, and the kit models it only up to L = 0.9 um. The current enters M1 and pulls V_PTAT down, which costs 6 to 7 C at the hot end.
      - The pull-up is two stacked pfet_01v8_lvt with L of at least 2 um. No native device is used where an off state is needed.
      - Off current printed against 1% of the M1 current at ff and 85 C.
-     - open: sizing start-up leakage print
+     - covered by hand analysis: the two stacked 0.42/10 pull-up pfets leak about 30 pA at ff, 85 C against 110 pA, 1 % of the M1 current (sizing notes, Start-up), and a test compares the estimate with an ngspice run of the stack
    * - D9
      - blocking
      - An off pfet_01v8_lvt of W = 0.42 um at ff and 85 C leaks 216 nA at L = 0.35 um and 1.0 V, and 343 nA at 1.8 V. About 15 off pfets in the logic add up to some 3 uA against the specification's 400 nA.
@@ -104,7 +104,7 @@ The figures of D1 to D15 come from hand analysis and single-device ngspice runs 
      - Headroom was planned at ss, -40 C and 0.9 V, where V_SG6 may reach only 0.82 V and the overdrive of M5 falls to 0.10 V. The specification holds 1.0 V over temperature and 0.9 V only at 27 C.
      - Headroom is checked at ss, -40 C, 1.0 V and at ss, 27 C, 0.9 V. The ss, -40 C, 0.9 V point runs with the other crossings outside CI, and a failure there becomes a row or is listed.
      - Sizing headroom table. Crossing study.
-     - open: sizing headroom table, crossing study
+     - open: the headroom table of the sizing notes has the M6 branch (V_SG6 plus two saturated nfets) short by 56 mV at ss, -40 C, 1.0 V, by 105 mV at ss, 27 C, 0.9 V and by 155 mV at the crossing; the other stacks have at least 250 mV
    * - R1
      - serious
      - Of a 165 fF DCO load with Cm out, 42 fF is gate capacitance, so q = 0.70 needs Cm = 71 fF. At cap low the MiM part falls 18% and the gates do not, so q rises to about 0.712. The tag stores only TRIM and g and must invert with 0.70. The case holds. With f_t following T^0.6, f_H 5% above f_t at 85 C and g set at 30 C, a chip with q = 0.712 reads 2.53 C low at -30 C and 2.26 C high at 70 C. The load split above gives q = 0.7113 and errors of -2.38 and +2.12 C. Inverting with the chip's own q leaves no error, so a transfer bench that uses each corner's q would pass a failing sensor.
@@ -116,7 +116,7 @@ The figures of D1 to D15 come from hand analysis and single-device ngspice runs 
      - The composite-MOS divider of D6 (two series pfets with a common gate in weak inversion) does not give a fraction of V_GS. With S2/S1 = 4 (pfet_01v8_lvt, W = 1 um, L = 4 um, tt) and 5 nA in the gate-line diode, V_SG falls from 489 to 235 mV from -40 to 85 C while the tap rises from 61 to 71 mV. A 25-fold change of gate-line current moves V_SG by 154 to 188 mV and the tap by only 11 to 17 mV. The tap follows temperature and not V_GS, so the CTAT term of I_s would follow I_t. The run does not bear out the exact figure V_T ln(1 + S2/S1), however. The tap sits at 1.4 to 1.9 times V_T ln 5 (32 to 50 mV) and rises 16% over the range against 54% for a true PTAT voltage.
      - V_GS is divided by a string of equal diode-connected pfets, each in its own well. The string carries only picoamps at about 60 mV a device, so the tap is buffered to drive the resistor. A schematic-level temperature sweep of I_t/I_s runs before the bias layout.
      - ``ngspice -b benches/probes/review_case2.sp``. ptat_bias schematic sweep of I_t/I_s from -40 to 85 C. Transfer bench.
-     - open, not built yet
+     - open: the study of three candidates ran at transistor level (sizing notes, I_s study); none meets the four figures, the best process shape is 15.8 C against 1 C, and the cause is the loop itself (R5)
    * - R3
      - serious
      - BO is launched by the rising DCO edge, which is also exported as CLK, the count strobe, and no sampling edge is specified, so a baseband designer will likely use the rising one. BO and CLK pass through separate level shifters, which fall quickly through the pull-down and rise slowly through the long pfet. With 100 ns rise, 20 ns fall and 30 ns from clock to BO, the strobe arrives at 100 ns, a new 1 at 130 ns and a new 0 at 50 ns. For the stream 1010 at mu = 0.5 every strobe then reads 0. Nothing is simulated, because the level shifter is not built yet.
@@ -129,3 +129,15 @@ The figures of D1 to D15 come from hand analysis and single-device ngspice runs 
      - In the lock runs each DCO period is measured from its present and previous b_o, and these periods are fed to the behavioural model.
      - ``python3 benches/probes/review_case4.py``. Lock bench at -30 and 70 C and at tt, 27 C.
      - open, not built yet
+   * - R5
+     - blocking
+     - The drop across M5 comes from the pfet pair M3 and M4, and the kit's pfet_01v8_lvt does not give a PTAT drop. Its weak-inversion slope factor falls from about 1.9 at -40 C to 1.55 at 85 C, so eta V_T ln 8 rises only from 79 to 99 mV. At 85 C the pfet carries about 1.5 nA per square at ff and 5 nA per square at fs with V_SG = 0, so the pair cannot stay in weak inversion there. In the study probe the loop's own I_B at tt is 3.02, 2.69 and 3.03 nA at -40, 30 and 85 C, which is not monotonic, and every I_s generator built on it misses the process shape by 16 to 26 C.
+     - None in this plan. The nfet_01v8_lvt slope factor stays at 1.34 to 1.37 from -40 to 85 C in the same models, so the drop should come from the nfet pair in weak inversion, as the customer's description of the current source has it, with a flat reference across a second triode resistor on the same gate line. The probe case with ideal drops across two matched triode pfets on the gate line of M6 gives a process shape within 0.10 C and a least slope of 0.177 %/C. This changes the architecture of the bias and needs its own review before the bias cell is drawn.
+     - ``python3 benches/probes/bias_study.py core ideal_drops``. PTAT slope and loop tables of the sizing notes.
+     - open: architecture change not reviewed yet
+   * - R6
+     - serious
+     - M6 must reach well into strong inversion for the loop gain of the M5 and M6 loop to approach 0.5, but at ss, -40 C its V_SG is already 0.90 V with the square root of its inversion coefficient near 3. The hand analysis gives a loop gain of 0.75 to 0.80, so any error in the triode resistance is multiplied by about five in I_B. The same point leaves the M6 branch 56 mV short of headroom at 1.0 V (D15).
+     - None in this plan. A drop from the nfet pair and a second matched resistor (R5) make I_t/I_s independent of the absolute resistance, so the sensitivity would no longer reach the ratio.
+     - Loop solutions and headroom tables of the sizing notes. Bias cross-check tests against the ngspice netlist.
+     - open

@@ -10,6 +10,8 @@ from moutra.sizing import table
 # each module gives rows() and sections()
 MODULES = (
     "moutra.sizing.samples",
+    "moutra.sizing.bias",
+    "moutra.sizing.study",
 )
 
 

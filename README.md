@@ -14,6 +14,11 @@ table and the sizing notes are also kept as `design/device_table.csv` and
 `doc/sizing.rst`, so a change of size shows up in review. `make ci` fails when
 they differ from a fresh build, and `make update-generated` refreshes them.
 
+The sizing code reads its device parameters from `tests/fixtures/device_params.csv`,
+which `python3 -m moutra.sizing.extract tests/fixtures/device_params.csv` takes
+from the kit's models in about two minutes. Run it again after changing the list
+of geometries in `moutra/sizing/extract.py`; `make` never runs it.
+
 `make ci` is the test command. It builds, runs the unit tests and the layout
 checks, signs off the configurations under `signoff/`, and prints the open items
 of `signoff/pending`. `.ci/run` installs what CI needs and calls `make ci`.
@@ -49,7 +54,7 @@ replaced.
 | `moutra/` | the Python package: devices, geometry, primitives, checks, sizing |
 | `design/` | the committed copy of the generated device table |
 | `xschem/` | schematics and the xschemrc |
-| `benches/` | ngspice testbenches |
+| `benches/` | ngspice testbenches; `benches/probes` holds decks and scripts that try a circuit idea, where ideal elements may stand |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `doc/` | design notes and the design review table |
 | `tests/` | pytest; `tests/cases` for inputs we write, `tests/fixtures` for files taken from elsewhere, `tests/faults` for planted faults |

@@ -504,18 +504,24 @@ def sections() -> list:
         for temp_c in (-40.0, 27.0, 85.0):
             point = attempt(corner, temp_c)
             if isinstance(point, str):
-                lines.append([corner, f"{temp_c:g}", "no solution", "", "", "", "", "", ""])
+                lines.append([corner, f"{temp_c:g}", "no solution", "", "", "", "", "", "", "", ""])
                 continue
+            others = [f"{current * 1e9:.3g} ({gain:.1f})" for current, gain in roots(sizes, corner, temp_c)
+                      if not math.isclose(current, point.bias_a, rel_tol=1e-6)]
             lines.append([corner, f"{temp_c:g}", _number(point.bias_a * 1e9), f"{point.loop_gain:.2f}",
-                          f"{point.vptat_v * 1e3:.1f}", f"{point.vsg6_v:.3f}",
-                          _number(point.levels["M3"], 2), _number(point.levels["M4"], 2), _number(point.levels["M6"], 2)])
+                          f"{point.vptat_v * 1e3:.1f}", f"{point.vsg6_v:.3f}", _number(point.levels["M2"], 2),
+                          _number(point.levels["M3"], 2), _number(point.levels["M4"], 2), _number(point.levels["M6"], 2),
+                          ", ".join(others) or "none"])
     parts.append("Loop solutions\n~~~~~~~~~~~~~~\n\n" + _fill(f"""
         The loop is solved for I_B at 1.0 V by scanning from 1 pA to 1 uA for every current that M5
         carries back. The loop gain is d ln I(M5) / d ln I_B at the solution and must stay below
         one for a stable point. A solution counts only where M6 is above weak inversion
         (inversion coefficient above {WEAK:g}), because the other roots are the degenerate
-        weak-inversion state. M3 and M4 must stay below {WEAK:g} for the drop to be PTAT.""")
-        + "\n\n" + _table(["corner", "T (C)", "I_B (nA)", "loop gain", "drop (mV)", "V_SG6 (V)", "IC M3", "IC M4", "IC M6"], lines))
+        weak-inversion state. M3 and M4 must stay below {WEAK:g} for the drop to be PTAT. The last
+        column lists every other root with its loop gain, so a strong-inversion solution would show
+        there.""")
+        + "\n\n" + _table(["corner", "T (C)", "I_B (nA)", "loop gain", "drop (mV)", "V_SG6 (V)", "IC M2", "IC M3",
+                             "IC M4", "IC M6", "other roots, nA (gain)"], lines))
 
     # ratio and study figures
     try:

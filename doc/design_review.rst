@@ -38,7 +38,7 @@ The figures of D1 to D15 come from hand analysis and single-device ngspice runs 
      - At tt and 27 C the drain current of a weak-inversion nfet (L = 10 um) rises 7.7% as VDD goes up by 0.3 V. ln K and I_B move while the CTAT part of I_s does not, and the reading moves 5 to 9 C from 0.9 to 1.2 V against the specification's 3 C.
      - Low-voltage cascodes are placed on the ratio-setting devices and on every mirror output that forms I_t, I_s or the CTAT bias.
      - Change of I_t/I_s from 0.9 to 1.2 V printed against 0.3%. Schematic bench of ptat_bias. supply_shift row.
-     - open: the sizing notes print a change of I_t/I_s of at most 0.011 % from 0.9 to 1.2 V by hand, counting only the drain-induced shift left under each cascode; the study probe measured up to 0.49 % for the chosen generator with ideal cascode offsets (I_s study in the sizing notes); no ptat_bias supply bench yet
+     - open: the sizing notes print a change of I_t/I_s of at most 0.009 % from 0.9 to 1.2 V in the sizing code's hand analysis, which counts only the drain-induced shift left under each cascode; the study probe measured up to 0.49 % for the chosen generator with ideal cascode offsets (I_s study in the sizing notes); no ptat_bias supply bench yet
    * - D5
      - serious
      - Size faults were planned as patches on the generated device table, which make writes again. The narrowed pull-down may already sit at the 0.42 um floor, and the fault with L halved was allowed to fail a different row.
@@ -50,7 +50,7 @@ The figures of D1 to D15 come from hand analysis and single-device ngspice runs 
      - The CTAT pfet on the shared gate line carries a whole V_GS (0.376 V at ss and -40 C) with only 0.10 to 0.20 V of overdrive. It saturates, I_s tracks I_B and the reading goes flat.
      - The CTAT resistor sees only a fraction of V_GS, with V_SD below a third of V_ov, and M5 follows the same rule, which bounds K. The plan took the fraction from a composite-MOS divider, and R2 replaces that divider.
      - V_SD/V_ov printed for every triode device, failing above 0.5. Transfer bench.
-     - covered by hand analysis: V_SD/V_ov is printed for M5 and R7 at ss, -40 C, 1.0 V and ff, 85 C, 1.2 V, and both stay at or below 0.5 with a tap of V_SG6/10 (sizing notes, Triode devices); the transfer bench does not exist yet
+     - covered in the sizing code's hand analysis: V_SD/V_ov is printed for M5 and R7 at ss, -40 C, 1.0 V and ff, 85 C, 1.2 V, and both stay at or below 0.5 with a tap of V_SG6/10 (sizing notes, Triode devices); the transfer bench does not exist yet
    * - D7
      - serious
      - When the Cm switch opens with the stage node high, the next fall drives the bottom plate to -0.6 to -1.0 V and the off nfet conducts. Every 1-to-0 step of b_o gains 4 to 11% of T_H, and mu bends by 0.05 to 0.13 in mid-range.
@@ -62,7 +62,7 @@ The figures of D1 to D15 come from hand analysis and single-device ngspice runs 
      - A native start-up pull-up with its gate at VSS passes 3 to 12 nA at ff and 85 C, and the kit models it only up to L = 0.9 um. The current enters M1 and pulls V_PTAT down, which costs 6 to 7 C at the hot end.
      - The pull-up is two stacked pfet_01v8_lvt with L of at least 2 um. No native device is used where an off state is needed.
      - Off current printed against 1% of the M1 current at ff and 85 C.
-     - covered by hand analysis: the two stacked 0.42/10 pull-up pfets leak about 30 pA at ff, 85 C against 110 pA, 1 % of the M1 current (sizing notes, Start-up), and a test compares the estimate with an ngspice run of the stack
+     - covered in the sizing code's hand analysis: the two stacked 0.42/10 pull-up pfets leak about 30 pA at ff, 85 C against 110 pA, 1 % of the M1 current (sizing notes, Start-up), and a test compares the estimate with an ngspice run of the stack
    * - D9
      - blocking
      - An off pfet_01v8_lvt of W = 0.42 um at ff and 85 C leaks 216 nA at L = 0.35 um and 1.0 V, and 343 nA at 1.8 V. About 15 off pfets in the logic add up to some 3 uA against the specification's 400 nA.

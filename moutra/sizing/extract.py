@@ -291,52 +291,11 @@ def _least_squares(params, gate, log_current, ut, drain=None):
     return params
 
 
-def fit_ekv(gate, current, ut, ic_range=FIT_RANGES[0]) -> dict:
-    """Fit V_T0, n and I_S to one saturation sweep over the given range of inversion coefficient."""
-    gate, current = np.asarray(gate, float), np.asarray(current, float)
-    if np.any(current <= 0):
-        raise ExtractError("the sweep has a zero drain current")
-    rising = _rising(current)
-    gate, current = gate[rising], current[rising]
-    log_current = np.log(current)
-    low, high = ic_range
+def _fit_over_range(gate, current, ut, ic_range, drain, levels, label: str, what: str) -> tuple:
+    """Least squares over the points whose level lies in the range, where the level moves with the fit.
 
-    # The range moves with I_S. It can end up swapping one edge point back and
-    # forth, so we stop at the first range that comes round again.
-    params = _start(gate, current, ut)
-    seen = []
-    for _ in range(FIT_ROUNDS):
-        specific = np.exp(params[2])
-        inside = (current >= low * specific) & (current <= high * specific)
-        if any(np.array_equal(inside, earlier) for earlier in seen):
-            break
-        if inside.sum() < 20:
-            raise ExtractError(f"only {inside.sum()} sweep points between IC {low:g} and {high:g}")
-        seen.append(inside)
-        params = _least_squares(params, gate[inside], log_current[inside], ut)
-    else:
-        raise ExtractError(f"the fitted range did not settle in {FIT_ROUNDS} rounds")
-
-    specific = np.exp(params[2])
-    if current[0] > low * specific or current[-1] < high * specific:
-        raise ExtractError(f"the sweep does not reach from IC {low:g} to {high:g}")
-    inside = (current >= low * specific) & (current <= high * specific)
-    ratio = np.exp(ekv_log_current(params, gate[inside], ut) - log_current[inside])
-    return {
-        "vt0_v": float(params[0]),
-        "n": float(params[1]),
-        "is_a": float(specific),
-        "fit_error": float(np.max(np.abs(ratio - 1))),
-        "fit_ic_min": low,
-        "fit_ic_max": high,
-    }
-
-
-def fit_triode(gate, current, ut, drain=DRAIN_TRIODE, ic_range=TRIODE_RANGES[0]) -> dict:
-    """Fit V_T0, n and I_S to one sweep at a small drain voltage, with the reverse current included.
-
-    The range is in forward inversion coefficient, which depends on the fit
-    itself, so it is iterated as in the saturation fit.
+    The range can end up swapping one edge point back and forth, so we stop at
+    the first range that comes round again.
     """
     gate, current = np.asarray(gate, float), np.asarray(current, float)
     if not np.all(np.isfinite(current)):
@@ -351,29 +310,53 @@ def fit_triode(gate, current, ut, drain=DRAIN_TRIODE, ic_range=TRIODE_RANGES[0])
     params = _start(gate, current, ut)
     seen = []
     for _ in range(FIT_ROUNDS):
-        level = forward_inversion(params, gate, ut)
+        level = levels(params, gate, current)
         inside = (level >= low) & (level <= high)
         if any(np.array_equal(inside, earlier) for earlier in seen):
             break
         if inside.sum() < 20:
-            raise ExtractError(f"only {inside.sum()} sweep points between forward IC {low:g} and {high:g}")
+            raise ExtractError(f"only {inside.sum()} sweep points between {label} {low:g} and {high:g}")
         seen.append(inside)
         params = _least_squares(params, gate[inside], log_current[inside], ut, drain)
     else:
-        raise ExtractError(f"the triode fit range did not settle in {FIT_ROUNDS} rounds")
+        raise ExtractError(f"the {what} did not settle in {FIT_ROUNDS} rounds")
 
-    level = forward_inversion(params, gate, ut)
+    level = levels(params, gate, current)
     if level[0] > low or level[-1] < high:
-        raise ExtractError(f"the sweep does not reach from forward IC {low:g} to {high:g}")
+        raise ExtractError(f"the sweep does not reach from {label} {low:g} to {high:g}")
     inside = (level >= low) & (level <= high)
     ratio = np.exp(ekv_log_current(params, gate[inside], ut, drain) - log_current[inside])
+    return params, float(np.max(np.abs(ratio - 1)))
+
+
+def fit_ekv(gate, current, ut, ic_range=FIT_RANGES[0]) -> dict:
+    """Fit V_T0, n and I_S to one saturation sweep over the given range of inversion coefficient."""
+    params, error = _fit_over_range(gate, current, ut, ic_range, None, lambda params, gate, current: current / np.exp(params[2]),
+                                    "IC", "fitted range")
+    return {
+        "vt0_v": float(params[0]),
+        "n": float(params[1]),
+        "is_a": float(np.exp(params[2])),
+        "fit_error": error,
+        "fit_ic_min": ic_range[0],
+        "fit_ic_max": ic_range[1],
+    }
+
+
+def fit_triode(gate, current, ut, drain=DRAIN_TRIODE, ic_range=TRIODE_RANGES[0]) -> dict:
+    """Fit V_T0, n and I_S to one sweep at a small drain voltage, with the reverse current included.
+
+    The range is in forward inversion coefficient, which depends on the fit itself.
+    """
+    params, error = _fit_over_range(gate, current, ut, ic_range, drain, lambda params, gate, current: forward_inversion(params, gate, ut),
+                                    "forward IC", "triode fit range")
     return {
         "triode_vt0_v": float(params[0]),
         "triode_n": float(params[1]),
         "triode_is_a": float(np.exp(params[2])),
-        "triode_fit_error": float(np.max(np.abs(ratio - 1))),
-        "triode_ic_min": low,
-        "triode_ic_max": high,
+        "triode_fit_error": error,
+        "triode_ic_min": ic_range[0],
+        "triode_ic_max": ic_range[1],
     }
 
 

@@ -11,10 +11,12 @@ it a random suffix on every run. The primitives then place these cells with
 klayout.db on the 5 nm grid and wire them on li1, met1 and met2.
 
 The generator refuses sizes that have no model in the kit's combined library:
-an nfet_01v8_lvt narrower than 0.42 um, a pfet_01v8_lvt shorter than 0.35 um,
-either lvt device longer than 20 um, an nfet_03v3_nvt shorter than 0.5 um and a
-MiM capacitor smaller than 2 x 2 um. Longer channels must be drawn as series
-stacks of equal devices.
+an nfet_01v8_lvt narrower than 0.42 um or shorter than 0.15 um, a
+pfet_01v8_lvt narrower than 0.42 um or shorter than 0.35 um, either lvt device
+longer than 20 um, an nfet_03v3_nvt outside 0.5 to 0.908 um in length or 0.42
+to 101 um in width, and a MiM capacitor smaller than 2 x 2 um. Longer channels
+must be drawn as series stacks of equal devices. The device table adds the
+channel-length floors of the pfets on each supply.
 
 Matched pair
 ------------

@@ -1,12 +1,13 @@
 """PTAT bias: the loop of M1 to M7, its CTAT gate bias, the I_s generator and the start-up."""
 
 import math
+import textwrap
 from dataclasses import dataclass, replace
 from functools import lru_cache
 
 import numpy as np
 
-from moutra.sizing import models
+from moutra.sizing import models, study
 from moutra.sizing.table import Row
 
 CELL = "ptat_bias"
@@ -43,10 +44,9 @@ STARTUP_CAP = (5.0, 5.0)
 TRIODE_LIMIT = 0.5
 STARTUP_LEAK_SHARE = 0.01
 WEAK = 0.1
-STRONG = 10.0
 SATURATION_UT = 4.0
-BUDGET_A = 25e-9
-STUDY_LIMITS = {"slope_pct_per_c": 0.15, "shape_c": 1.0, "supply_pct": 0.3, "current_na": 25.0}
+STUDY_LIMITS = {"slope_pct_per_c": study.LIMITS["slope"], "shape_c": study.LIMITS["shape"],
+                "supply_pct": study.LIMITS["supply"], "current_na": study.LIMITS["current"]}
 
 
 class SizingError(ValueError):
@@ -108,10 +108,6 @@ def triode_current(p, vsg: float, vsd: float) -> float:
     return float(models.drain_current(p, -vsg, 0.0, -vsd))
 
 
-def threshold(p) -> float:
-    return p.vt0_v
-
-
 # loop
 
 def _branch(sizes: Sizes, corner: str, temp_c: float, vdd: float, bias_a: float, drift: float = 0.0) -> dict:
@@ -159,12 +155,7 @@ def roots(sizes: Sizes, corner: str, temp_c: float, vdd: float = 1.0, drift: flo
     return found
 
 
-def zero_state_grows(sizes: Sizes, corner: str, temp_c: float, vdd: float = 1.0) -> bool:
-    """True when M5 would carry more than a 1 pA trial current, so the loop leaves the zero state by itself."""
-    return _mismatch(sizes, corner, temp_c, vdd, math.log(1e-12)) > 0
-
-
-def supply_drift(sizes: Sizes, corner: str, temp_c: float, vdd: float) -> float:
+def supply_drift(corner: str, temp_c: float, vdd: float) -> float:
     """Log change of the M1 and M7 currents for a supply away from 1.0 V, through DIBL of each device and its cascode."""
     main = models.params(NFET, *NFET_UNIT, corner, temp_c)
     ut = models.thermal_voltage(temp_c)
@@ -173,7 +164,7 @@ def supply_drift(sizes: Sizes, corner: str, temp_c: float, vdd: float) -> float:
 
 def solve(sizes: Sizes, corner: str, temp_c: float, vdd: float = 1.0) -> Point:
     """The intended solution: the stable root whose M6 sits above weak inversion."""
-    drift = supply_drift(sizes, corner, temp_c, vdd)
+    drift = supply_drift(corner, temp_c, vdd)
     found = roots(sizes, corner, temp_c, vdd, drift)
     bias_a, gain, branch = _intended(found, sizes, corner, temp_c, vdd, drift)
     return _point(sizes, corner, temp_c, vdd, bias_a, gain, branch)
@@ -205,7 +196,7 @@ def _point(sizes, corner, temp_c, vdd, bias_a, gain, branch) -> Point:
     }
     supply_a = (RATIO + 5 + SHARE) * bias_a + r7_a
     return Point(corner, float(temp_c), vdd, bias_a, gain, branch["vptat"], branch["vsg3"], branch["vsg6"],
-                 threshold(branch["p6"]), branch["vgs2"], levels, bias_a, is_a, r7_a, supply_a)
+                 branch["p6"].vt0_v, branch["vgs2"], levels, bias_a, is_a, r7_a, supply_a)
 
 
 # sizing
@@ -444,7 +435,6 @@ def _table(heads: list, lines: list) -> str:
 
 
 def _fill(text: str) -> str:
-    import textwrap
     return textwrap.fill(" ".join(text.split()), 79)
 
 

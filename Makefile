@@ -3,6 +3,21 @@ XSCHEM ?= xschem
 SIGNOFF ?= signoff
 
 PAIRS := pair_interdigitated pair_ratio
+SAMPLES := $(PAIRS) mirror_ratio starved_stage mim_bank
+
+# the size sweep: fixed seeds, two in CI and twenty under make characterise
+PRIMITIVES := matched_pair guard_ring current_mirror starved_inverter mim_array
+SEEDS := 1 2
+CHARACTERISE_SEEDS := $(shell seq 1 20)
+SWEPT := $(foreach primitive,$(PRIMITIVES),$(foreach seed,$(SEEDS),$(primitive)_s$(seed)))
+CELLS := $(SAMPLES) $(SWEPT)
+
+# layout check of each cell
+CHECKED_matched_pair := $(PAIRS) $(filter matched_pair_%,$(SWEPT))
+CHECKED_guard_ring := $(filter guard_ring_%,$(SWEPT))
+CHECKED_current_mirror := mirror_ratio $(filter current_mirror_%,$(SWEPT))
+CHECKED_starved_inverter := starved_stage $(filter starved_inverter_%,$(SWEPT))
+CHECKED_mim_array := mim_bank $(filter mim_array_%,$(SWEPT))
 SOURCES := $(shell find moutra -name '*.py')
 SIZING_SOURCES := $(shell find moutra/sizing -type f -not -path '*/__pycache__/*') moutra/devices.py $(wildcard tests/fixtures/*.csv)
 SIZING := build/sizing/device_table.csv build/sizing/device_table.tcl build/sizing/sizing.rst
@@ -10,18 +25,19 @@ SIZING := build/sizing/device_table.csv build/sizing/device_table.tcl build/sizi
 # committed copy, then the file it is built as
 GENERATED := design/device_table.csv:build/sizing/device_table.csv doc/sizing.rst:build/sizing/sizing.rst
 
-NETLISTS := $(PAIRS:%=build/netlist/%.spice)
-LAYOUTS := $(PAIRS:%=build/gds/%.gds)
+NETLISTS := $(SAMPLES:%=build/netlist/%.spice)
+SWEPT_NETLISTS := $(SWEPT:%=build/netlist/%.spice)
+LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
 .DELETE_ON_ERROR:
 
-.PHONY: all sizing netlists layouts check-layout check-generated update-generated test signoff-primitives pending ci clean
+.PHONY: all sizing netlists layouts check-layout check-generated update-generated test signoff-primitives characterise pending ci clean
 
 all: sizing netlists layouts
 
 sizing: $(SIZING)
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) $(SWEPT_NETLISTS)
 layouts: $(LAYOUTS)
 
 $(SIZING) &: $(SIZING_SOURCES)
@@ -33,12 +49,15 @@ build/netlist/%.spice: xschem/%.sch build/sizing/device_table.tcl xschem/xschemr
 	@# xschem exits 0 and writes "?" where an entry is missing from the table
 	@! grep -nE '=\?|__\?$$' $@ || { echo "$@: a model or size has no value"; exit 1; }
 
-# one Magic batch draws the devices of every pair
-$(LAYOUTS) &: $(SOURCES) build/sizing/device_table.csv
-	$(PYTHON) -m moutra.build --table build/sizing/device_table.csv build/gds $(PAIRS)
+# the swept cells' netlists are written with their layouts, from the same parameters
+$(LAYOUTS) $(SWEPT_NETLISTS) &: $(SOURCES) build/sizing/device_table.csv
+	$(PYTHON) -m moutra.build --table build/sizing/device_table.csv --netlists build/netlist build/gds $(CELLS) --seeds $(SEEDS)
 
-check-layout: $(LAYOUTS)
-	status=0; for cell in $(PAIRS); do $(PYTHON) -m moutra.checks matched_pair build/gds/$$cell.gds || status=1; done; exit $$status
+check-layout: $(LAYOUTS) $(NETLISTS) $(SWEPT_NETLISTS)
+	@status=0; \
+	$(foreach kind,$(PRIMITIVES),for cell in $(CHECKED_$(kind)); do \
+	  $(PYTHON) -m moutra.checks $(kind) build/gds/$$cell.gds --netlist build/netlist/$$cell.spice || status=1; \
+	done;) exit $$status
 
 check-generated: $(SIZING)
 	@status=0; for pair in $(GENERATED); do \
@@ -57,6 +76,10 @@ test:
 
 signoff-primitives: all
 	$(SIGNOFF) run signoff/primitives.toml
+
+# twenty parameter sets a primitive, outside CI; the table is committed
+characterise: build/sizing/device_table.csv
+	$(PYTHON) -m moutra.characterise --table build/sizing/device_table.csv build/characterise doc/primitive_sweep.rst --seeds $(CHARACTERISE_SEEDS)
 
 pending:
 	@echo "Open items (signoff/pending):"

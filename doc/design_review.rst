@@ -1,9 +1,9 @@
 Design review
 =============
 
-This table holds the findings of a review of the sensor plan made before any design work (D1 to D15), of a second review of the corrected plan (R1 to R4), and of the I_s study of the bias (R5 and R6), which found faults in the plan itself. Each row gives the failing case, its severity, the fix or the reason for the result, and the test or run that covers it.
+This table holds the findings of a review of the sensor plan made before any design work (D1 to D15), of a second review of the corrected plan (R1 to R4), of the I_s study of the bias (R5 and R6), which found faults in the plan itself, and of a probe of the starved stage drawn for the rings (R7). Each row gives the failing case, its severity, the fix or the reason for the result, and the test or run that covers it.
 
-The figures of D1 to D15 come from hand analysis and single-device ngspice runs on the kit's combined models made for the first review, and the covering tests will make them again. The figures of R1 to R6 were made by the probe named in the row, run from the project root. Figures quoted as from the sizing notes are printed by ``make sizing`` into the generated sizing notes. A row is closed only by a transistor-level bench of the laid-out cell, so every row is still open or partly covered.
+The figures of D1 to D15 come from hand analysis and single-device ngspice runs on the kit's combined models made for the first review, and the covering tests will make them again. The figures of R1 to R7 were made by the probe named in the row, run from the project root. Figures quoted as from the sizing notes are printed by ``make sizing`` into the generated sizing notes. A row is closed only by a transistor-level bench of the laid-out cell, so every row is still open or partly covered.
 
 .. list-table::
    :header-rows: 1
@@ -55,8 +55,8 @@ The figures of D1 to D15 come from hand analysis and single-device ngspice runs 
      - serious
      - When the Cm switch opens with the stage node high, the next fall drives the bottom plate to -0.6 to -1.0 V and the off nfet conducts. Every 1-to-0 step of b_o gains 4 to 11% of T_H, and mu bends by 0.05 to 0.13 in mid-range.
      - In the out state the bottom plate is tied to the stage node through a transmission gate. b_o changes while the Cm node is low.
-     - Lock run at tt and 27 C near mu = 0.5, a row of our own, with the lowest bottom-plate voltage reported.
-     - open: lock bench at tt and 27 C
+     - Lock run at tt and 27 C near mu = 0.5, a row of our own, with the lowest bottom-plate voltage reported. The mim_array primitive draws the transmission gate of each bit (MTNk and MTPk between Bk and TOP) beside its VSS switch, and its DRC and LVS run in the primitives configuration.
+     - partly covered: gate drawn in mim_array; lock bench at tt and 27 C not built
    * - D8
      - serious
      - A native start-up pull-up with its gate at VSS passes 3 to 12 nA at ff and 85 C, and the kit models it only up to L = 0.9 um. The current enters M1 and pulls V_PTAT down, which costs 6 to 7 C at the hot end.
@@ -91,8 +91,8 @@ The figures of D1 to D15 come from hand analysis and single-device ngspice runs 
      - minor
      - The plan kept met3 clear over the MiM banks, but met3 is the bottom plate of cap_mim_m3_1 and the top plate reaches met4 through via3.
      - met4 is kept off the banks except for the top-plate straps.
-     - DRC and LVS of mim_array.
-     - open: mim_array DRC and LVS
+     - DRC and LVS of mim_array in the primitives configuration (mim_bank and two swept banks); the layout check of mim_array finds met4 only in the top-plate straps by construction of the generator, and no check of our own looks for stray met4.
+     - covered for the primitive: mim_array DRC and LVS in the primitives sign-off run; the banks of the laid-out sensor not drawn yet
    * - D14
      - minor
      - The plan called the MiM unit a few femtofarads. Magic's smallest unit is 2 x 2 um, about 9.2 fF (7.5 to 11.2 fF over the cap corners).
@@ -141,3 +141,9 @@ The figures of D1 to D15 come from hand analysis and single-device ngspice runs 
      - None in this plan. A drop from the nfet pair and a second matched resistor (R5) make I_t/I_s independent of the absolute resistance, so the sensitivity would no longer reach the ratio.
      - Loop solutions and headroom tables of the sizing notes. Bias cross-check tests against the ngspice netlist.
      - open
+   * - R7
+     - minor
+     - The architecture describes a swing-limited starved stage. With the limiter devices at the sample sizes (ML pfet 0.42/2, MH nfet 0.42/1) a three-stage ring with two such stages and a plain last stage, as in the reference paper's proposed ring, does not oscillate at tt, 27 C with 10 nA starve bias and 5 fF a node, nor does a ring of three limited stages. With wide limiters (ML 4/2, MH 4/0.5) the first ring runs at 221 kHz and draws 21.28 nA, against 237.5 kHz and 12.63 nA for a ring of plain starved stages at the same bias, so the limiting costs current instead of saving it.
+     - The rings use plain starved stages. The starved_inverter primitive keeps the limiter as an option for a later study, and its layout check counts devices of each kind only.
+     - ``python3 benches/probes/starved_ring.py`` (tt, 27 C, 10 nA, 5 fF). The DCO and reference ring benches are not built yet.
+     - open: ring benches not built

@@ -54,16 +54,168 @@ contacted on every side at a 0.34 um pitch (licon) and 0.36 um (mcon). A p+ ring
 sits in psdm and is tied to VSS. An n-well ring sits in nsdm inside an n-well
 that also covers the devices, and is tied to VDD.
 
+Current mirror
+--------------
+
+A current mirror is one row of unit devices (nf = 1, W x L) with a dummy at each
+end, inside one guard ring. The reference is diode-connected, and every output
+has its gate on IREF and its source on the rail. Half of each device's units is
+spread over the left half of the row and mirrored into the right half, so every
+device is centred on the row. When more than one count is odd this cannot hold
+exactly, and the odd units sit in the middle with the smallest device nearest
+the centre. The sample's 1 + 4 units give ``DOOROOD``.
+
+With a cascode, a second row in the same order sits above the first and forms a
+low-voltage cascode mirror. The cascode gates are on VC, and each mirror drain
+goes to its own cascode's source. A pfet mirror on the 1.0 V supply needs L of
+at least 2 um.
+
+=========== ===================================================
+pin         net
+=========== ===================================================
+IREF        reference input, mirror gates and reference drain
+OUT, OUTk   output drains (OUT1 to OUTn with more than one output)
+VC          cascode gates, on met1, only with a cascode
+VSS, VDD    rail and guard ring (VDD for pfets)
+=========== ===================================================
+
+The sample mirror_ratio is an nfet 1:4 mirror of W = 2 um, L = 4 um units with
+a cascode, in 480.11 um2 (primitives sign-off run, signoff 1.6c, 2026-12-23).
+No bench measures its ratio yet.
+
+Starved inverter
+----------------
+
+A starved inverter is one stage of the current-starved rings. MPS and MNS carry
+the starve current set by VBP and VBN, and the switches MP and MN pass it to
+OUT. With swing limiting, MH (an nfet with its gate on VDD) is placed between MP
+and OUT, and ML (a pfet with its gate on VSS) between OUT and MN, following the
+reference paper's proposed ring (Section 3, Figure 5b). OUT then swings only
+between about |V_tp| and VDD - V_tn.
+
+The nfets form one row inside a p+ ring on VSS and the pfets a row above it
+inside an n-well ring on VDD. Each row has a dummy at each end that is the size
+of its neighbour and tied to the row's rail. Nets used in both rows are joined
+by met3 columns at the right of the rings. The generator refuses a switching
+pfet shorter than 4 um, any other pfet shorter than 2 um and any size off the
+5 nm grid. Every pin (VDD, VSS, IN, OUT, VBP, VBN) is on met2.
+
+The sample starved_stage has the starve devices MPS (pfet 1/4) and MNS (nfet
+1/4), the switches MP (pfet 0.42/4) and MN (nfet 0.42/1) and the limiters ML
+(pfet 0.42/2) and MH (nfet 0.42/1), in 469.14 um2 (primitives sign-off run,
+signoff 1.6c, 2026-12-23).
+
+Swing limiting does not pay for itself as drawn. In the probe
+``python3 benches/probes/starved_ring.py`` (tt, 27 C, 10 nA starve current,
+5 fF per node), three plain stages run at 237.5 kHz from 12.6 nA. With the
+sample's limiters in two of the three stages the ring settles instead of
+oscillating, because a limited stage has a gain of only 3.6. With limiters of
+W = 4 um it runs at 221 kHz but draws 21.3 nA, since the switches of the next
+stage never turn fully off. The rings will therefore use plain stages unless a
+different limiter bias is found.
+
+MiM array
+---------
+
+A MiM array is the binary-weighted capacitor bank of the Cm and TRIM arrays.
+Bit k has 2^k units of cap_mim_m3_1, W x L each, with their top plates on TOP
+and their bottom plates on Bk. The 2^bits places of the core are filled in
+pairs that are point-symmetric about its centre, so every bit above bit 0 has
+its centroid there; bit 0 takes one place of the innermost pair and the other
+is left as a dummy. Larger bits take every other pair outward, so each spreads
+over the whole core. A ring of dummy units, with both plates tied to VSS,
+surrounds the core. The four-bit sample is a 6 x 6 grid (bit number per
+place, ``.`` a dummy, top row first)::
+
+    . . . . . .
+    . 3 1 3 2 .
+    . 3 3 . 2 .
+    . 2 0 3 3 .
+    . 2 3 1 3 .
+    . . . . . .
+
+The bottom plates are met3. Each reaches a met2 track of its column through
+via2, and the tracks end on met3 buses below the array, one for each bit and
+one for VSS. met4 is used only for the top-plate straps below each row, the
+spine that joins them to the TOP pin, and the drops from the bit buses to the
+switches (design review D13).
+
+Under the array an nfet row inside a p+ ring on VSS holds, for each bit, the
+switch MSk from Bk to VSS (gate ENk) and the transmission-gate nfet MTNk from
+Bk to TOP (gate ENBk). A pfet row inside an n-well ring on VDD holds MTPk from
+Bk to TOP (gate ENk). With ENk high the bit's bottom plates are held at VSS and
+its units load TOP. With ENk low they follow TOP through the transmission gate,
+so the units carry no charge and the bottom plate is never left floating
+(design review D7). Each row has a dummy at each end.
+
+=========== ===================================================
+pin         net
+=========== ===================================================
+TOP         top plates, on met4
+ENk, ENBk   bit enables and their complements, on met3
+VSS, VDD    rails and rings, on met2
+=========== ===================================================
+
+The sample mim_bank has four bits of 2 x 2 um units, nfets of W = 0.42 um,
+L = 1 um and pfets of W = 0.42 um, L = 2 um, in 1286.7 um2 (primitives sign-off
+run, signoff 1.6c, 2026-12-23). The unit size and the switch sizes of the
+sensor's banks are set by the ring sizing, which is not done yet.
+
 Layout checks
 -------------
 
-``make check-layout`` runs ``python3 -m moutra.checks matched_pair`` on every
-cell built. The check extracts transistors and nets from the GDS with
-klayout.db, so it sees what was drawn rather than what the generator meant. It
-fails a cell when a row end holds no dummy, when the mean gate positions of A
-(the devices on DA) and B (on DB) differ by more than one grid step, when the
-tap ring is open or has a side with no contact, or when the ring is of the
-wrong kind for the devices inside. A missing or unreadable GDS fails.
+``make check-layout`` runs ``python3 -m moutra.checks KIND GDS --netlist
+NETLIST`` on every cell built, with the kind of its primitive. Each check
+extracts transistors, capacitors and nets from the GDS with klayout.db, so it
+sees what was drawn rather than what the generator meant. The checks of the
+current mirror and the MiM array compare the layout with the cell's netlist;
+the starved inverter's does when a netlist is given, which ``make
+check-layout`` always does. A missing or unreadable GDS or netlist fails.
+
+=================== =========================================================
+kind                fails a cell when
+=================== =========================================================
+matched_pair        a row end holds no dummy; the mean gate positions of A
+                    (the devices on DA) and B (on DB) differ by more than one
+                    grid step
+guard_ring          the cell of one ringed transistor fails the ring checks
+current_mirror      a row end holds no dummy; the units wired as a device
+                    differ in count from the netlist, or a unit belongs to no
+                    device or to two
+starved_inverter    a row end holds no dummy; the count of active transistors
+                    of each kind differs from the netlist
+mim_array           a grid place is empty or doubled; a ring place is not a
+                    dummy; units differ in size; the active units do not share
+                    one top net; the bit groups are not 1, 2, 4 ... units, or
+                    differ from the netlist
+=================== =========================================================
+
+Two weaknesses are known. The mirror check does not test that each device is
+centred on its row, so a generator that lost its symmetric order would pass it
+(the listed miss test_off_centre_device_fails).
+The starved inverter check counts devices of each kind and would pass a stage
+with its switch and starve devices swapped; LVS in the sign-off run catches
+that, but not a placement fault that keeps the netlist.
+
+For every kind, each tap ring must be closed, have contacts on every side and
+be of the right kind (p+ on VSS around nfets, n-well on VDD around pfets). A
+cell with several rings is checked ring by ring, and each gate is judged by the
+innermost ring around it.
+
+Size sweep
+----------
+
+Besides the sample cells, every primitive is built at parameter sets drawn
+from fixed seeds (``moutra.sweep``): widths, lengths, counts, unit sizes and
+bit counts are random on the 50 nm step within each generator's limits, while
+options such as the device kind, the cascode, the pair style and the swing
+limiting step through their values with the seed. ``make ci`` builds seeds 1
+and 2 of each primitive, so both settings of every option are drawn, and the
+primitives sign-off run checks their DRC and LVS beside the samples. ``make
+characterise`` builds seeds 1 to 20 of each, 100 cells, runs the layout checks
+and a DRC and LVS sign-off run of them, and writes the table of the Primitive
+size sweep page. Its last run (signoff 1.6c, 2026-12-23) passed all 100 cells
+in the layout checks, DRC and LVS. The sweep does not simulate the cells.
 
 Sample cells
 ------------
@@ -111,6 +263,11 @@ in B, and that row will be sized with the bias.
 pair_interdigitated is drawn, checked and signed off in DRC and LVS, but no
 testbench measures it yet.
 
-The planted fault guard_ring_segment_deleted leaves out the bottom segment of
-the tap ring in the generator, and ``make check-layout`` must then fail with
-"guard ring is not closed".
+Three planted faults are run by the sign-off run. guard_ring_segment_deleted
+leaves out the bottom segment of the tap ring in the generator, and ``make
+check-layout`` must then fail with "guard ring is not closed".
+mirror_dummy_deleted leaves out the dummy at the left end of each mirror row,
+and the check must say "no dummy at the left end of row 1".
+mim_dummy_unit_deleted leaves out the dummy unit at the bottom-left corner of
+each MiM array, and the check must say "no dummy unit at column 1 of the
+bottom row".

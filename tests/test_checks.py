@@ -237,3 +237,53 @@ def test_row_ends_need_dummies_in_both_orders():
     assert check_dummies([dummy, active, Device("n", 2.0, 0.0, "VSS", "VSS", "VSS")], {"DA", "DB", "G"}) == []
     assert check_dummies([active, Device("n", 2.0, 0.0, "VSS", "VSS", "VSS")], {"DA", "DB", "G"}) == ["no dummy at the left end of row 1"]
     assert check_dummies([dummy, _unit(1.0, 0.0, "DB")], {"DA", "DB", "G"}) == ["no dummy at the right end of row 1"]
+
+
+# two rings in one cell
+
+@pytest.fixture(scope="module")
+def two_rings(cells, tmp_path_factory):
+    """The nfet pair beside the pfet pair, each in its own ring."""
+    layout = db.Layout()
+    top = layout.create_cell("two_rings")
+    offset = 0
+    for name in ("pair_interdigitated", "pair_pfet"):
+        source = db.Layout()
+        source.read(str(cells[name]))
+        child = layout.create_cell(name)
+        child.copy_tree(source.top_cell())
+        top.insert(db.CellInstArray(child.cell_index(), db.Trans(offset, 0)))
+        offset += child.bbox().width() + 2000
+    path = tmp_path_factory.mktemp("two_rings") / "two_rings.gds"
+    layout.write(str(path))
+    return path
+
+
+def test_two_rings_pass(two_rings, capsys):
+    assert run_check("guard_ring", two_rings, capsys) == (0, ["PASS two_rings"])
+
+
+@pytest.mark.parametrize("ring", ["nfet", "pfet"])
+def test_one_of_two_rings_open_fails(two_rings, ring, tmp_path, capsys):
+    layout, top = load(two_rings)
+    top.flatten(-1, True)
+    tap = db.Region(top.shapes(layout.layer(*TAP))).merged()
+    centre = tap.bbox().center().x
+    holes = [polygon for polygon in tap.each() if (polygon.bbox().center().x < centre) == (ring == "nfet")]
+    cut = db.Region(holes[0].bbox()) & db.Region(db.Box(holes[0].bbox().left, holes[0].bbox().bottom, holes[0].bbox().right, holes[0].bbox().bottom + 170))
+    kept = tap - cut
+    top.shapes(layout.layer(*TAP)).clear()
+    top.shapes(layout.layer(*TAP)).insert(kept)
+    copy = tmp_path / "two_rings.gds"
+    layout.write(str(copy))
+
+    status, lines = run_check("guard_ring", copy, capsys)
+    assert status == 1
+    assert lines[-1] == "FAIL two_rings"
+    assert len(lines) == 2 and lines[-1] == "FAIL two_rings"
+    found = re.fullmatch(r"guard ring is not closed around (\d+) gates, the first at \(([-\d.]+), ([-\d.]+)\)", lines[0])
+    devices = extract(layout, top)[0]
+    assert found, lines
+    assert int(found.group(1)) == sum(device.kind == ("n" if ring == "nfet" else "p") for device in devices)
+    first = min((device for device in devices if device.kind == ("n" if ring == "nfet" else "p")), key=lambda device: (device.x, device.y))
+    assert (float(found.group(2)), float(found.group(3))) == pytest.approx((first.x, first.y), abs=0.01)

@@ -20,10 +20,11 @@ LAYERS = {
     "met3": (70, 20),
     "via3": (70, 44),
     "met4": (71, 20),
+    "capm": (89, 44),
     "nsdm": (93, 44),
     "psdm": (94, 20),
 }
-STACK = ["li1", "mcon", "met1", "via", "met2", "via2", "met3", "via3", "met4"]
+STACK = ["li1", "mcon", "met1", "via", "met2", "via2", "met3"]
 LABEL_DATATYPE = 5
 GDS_HEADER = b"\x00\x06\x00\x02"
 
@@ -107,13 +108,7 @@ def extract(layout: db.Layout, top: db.Cell) -> tuple:
         l2n.connect(lower, shapes["licon"])
     l2n.connect(shapes["licon"])
     l2n.connect(shapes["licon"], shapes["li1"])
-    for lower, upper in zip(STACK, STACK[1:]):
-        l2n.connect(shapes[lower])
-        l2n.connect(shapes[lower], shapes[upper])
-    for metal in ("li1", "met1", "met2", "met3", "met4"):
-        number = LAYERS[metal][0]
-        labels = l2n.make_text_layer(layout.layer(number, LABEL_DATATYPE), f"{metal}_label")
-        l2n.connect(shapes[metal], labels)
+    connect_metals(l2n, shapes, layout)
 
     l2n.extract_netlist()
     netlist = l2n.netlist()
@@ -136,6 +131,30 @@ def extract(layout: db.Layout, top: db.Cell) -> tuple:
         centre = polygon.bbox().center()
         findings.append(f"gate at ({centre.x * layout.dbu:.3f}, {centre.y * layout.dbu:.3f}) is neither an nfet nor a pfet")
     return sorted(devices, key=lambda device: (device.y, device.x)), findings
+
+
+def connect_metals(l2n: db.LayoutToNetlist, shapes: dict, layout: db.Layout) -> None:
+    """li1 up to met4 with their labels, where a MiM's plates stay apart."""
+    for lower, upper in zip(STACK, STACK[1:]):
+        l2n.connect(shapes[lower])
+        l2n.connect(shapes[lower], shapes[upper])
+
+    # via3 over capm lands on the top plate, elsewhere on met3
+    capm, via3, met3, met4 = (shapes[name] for name in ("capm", "via3", "met3", "met4"))
+    top_via, plate_via = via3 & capm, via3 - capm
+    l2n.register(top_via, "via3_capm")
+    l2n.register(plate_via, "via3_met3")
+    for layer in (met3, capm, top_via, plate_via, met4):
+        l2n.connect(layer)
+    l2n.connect(capm, top_via)
+    l2n.connect(top_via, met4)
+    l2n.connect(met3, plate_via)
+    l2n.connect(plate_via, met4)
+
+    for metal in ("li1", "met1", "met2", "met3", "met4"):
+        number = LAYERS[metal][0]
+        labels = l2n.make_text_layer(layout.layer(number, LABEL_DATATYPE), f"{metal}_label")
+        l2n.connect(shapes[metal], labels)
 
 
 def _net_name(net) -> str:

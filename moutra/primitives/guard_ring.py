@@ -97,3 +97,39 @@ def _dbu(shape: db.DBox) -> db.Box:
 
 def _size_name(inner: db.DBox) -> str:
     return f"{inner.width():g}x{inner.height():g}".replace(".", "p")
+
+
+# the transistor that a ring drawn alone holds, so LVS has a device to match
+RING_DEVICES = {"ptap": ("nfet_01v8_lvt", 1.0, 1.0), "ntap": ("pfet_01v8_lvt", 1.0, 2.0)}
+
+
+def ring_cell(name: str, width: float, height: float, kind: str = "ptap", cache=None) -> db.Layout:
+    """A guard ring around a box of width x height um that holds one transistor at its centre."""
+    from moutra import devices
+
+    if kind not in RING_DEVICES:
+        raise ValueError(f"guard ring kind must be ptap or ntap, not {kind}")
+    model, w, l = RING_DEVICES[kind]
+    cell = Cell.create(name)
+    unit = devices.device(model, cache=cache, w=w, l=l)
+    bbox = unit.terminals["bbox"]
+    if width < bbox.width() + 1.0 or height < bbox.height() + 1.0:
+        raise ValueError(f"a {width} x {height} um ring cannot hold its {bbox.width():.2f} x {bbox.height():.2f} um transistor with 0.5 um to spare")
+
+    x, y = snap(width / 2 - bbox.center().x), snap(height / 2 - bbox.center().y)
+    cell.place(devices.instantiate(cell.layout, unit), x, y)
+    ring = guard_ring(cell.layout, box(0, 0, width, height), kind, name=f"{name}_ring")
+    cell.place(ring.cell)
+
+    # pins need drawn metal of the top cell under them
+    terminals = [(pin, unit.terminals[pin][0].moved(x, y)) for pin in ("D", "G", "S")]
+    for pin, shape in terminals + [(item.name, item.box) for item in ring.pins]:
+        cell.add("met1", shape)
+        cell.pin(pin, "met1", shape)
+    return cell.layout
+
+
+def schematic(name: str, kind: str = "ptap", **_) -> str:
+    model, w, l = RING_DEVICES[kind]
+    rail = "VSS" if kind == "ptap" else "VDD"
+    return f".subckt {name} D G S {rail}\nXM D G S {rail} sky130_fd_pr__{model} L={l:g} W={w:g} nf=1 m=1\n.ends\n"

@@ -3,7 +3,7 @@
 import klayout.db as db
 
 from moutra import devices
-from moutra.geometry import Cell, box, snap
+from moutra.geometry import LAYERS, Cell, box, snap
 from moutra.primitives.guard_ring import MET1_WIDTH, guard_ring, ring_metal_centre
 
 DIFF_GAP = 0.50
@@ -110,7 +110,7 @@ def matched_pair(
             extent += unit_cell.dbbox().moved(x, origin_y)
             s, d, g = (shape.moved(x, origin_y) for shape in (source, drain, gate))
             if letter == "D":
-                _tie_dummy(cell, s, d, g)
+                tie_dummy(cell, s, d, g)
                 drops[rail] += [s, d]
             else:
                 drops[rail].append(s)
@@ -144,7 +144,7 @@ def matched_pair(
     ring = guard_ring(cell.layout, inner, "ntap" if pmos else "ptap", pin=rail, name=f"{name}_ring")
     cell.place(ring.cell)
     ring_x = ring_metal_centre(inner)
-    cell.add("nsdm" if not pmos else "psdm", _implant_cover(cell, unit_cell, rows, pitch, row_height))
+    cell.add("nsdm" if not pmos else "psdm", implant_cover(cell, unit_cell, [(-index * row_height, len(row)) for index, row in enumerate(rows)], pitch))
 
     for left, right, y in buses[rail]:
         cell.add("met2", box(ring_x["left"] - MET1_WIDTH / 2, y - BUS_WIDTH / 2, ring_x["right"] + MET1_WIDTH / 2, y + BUS_WIDTH / 2))
@@ -169,29 +169,28 @@ def matched_pair(
     return cell.layout
 
 
-def _tie_dummy(cell: Cell, source: db.DBox, drain: db.DBox, gate: db.DBox) -> None:
+def tie_dummy(cell: Cell, source: db.DBox, drain: db.DBox, gate: db.DBox) -> None:
+    """Gate, source and drain of a dummy joined on met1, gate contact above the channel."""
     cell.add("met1", box(source.left, gate.bottom, drain.right, gate.top))
     cell.add("met1", box(source.left, source.top - 0.05, source.right, gate.bottom + 0.05))
     cell.add("met1", box(drain.left, drain.top - 0.05, drain.right, gate.bottom + 0.05))
 
 
-def _implant_cover(cell: Cell, unit_cell: db.Cell, rows: list, pitch: float, row_height: float) -> db.Region:
-    """One implant box over each row, so the gaps between units hold no narrow slot."""
+def implant_cover(cell: Cell, unit_cell: db.Cell, rows: list, pitch: float) -> db.Region:
+    """One implant box over each row of (y, slots), so the gaps between units hold no narrow slot."""
     layout = cell.layout
-    implant = db.Region()
+    cover = db.Region()
     for layer in ("nsdm", "psdm"):
-        number, datatype = {"nsdm": (93, 44), "psdm": (94, 20)}[layer]
-        index = layout.find_layer(number, datatype)
+        index = layout.find_layer(*LAYERS[layer])
         if index is None:
             continue
         shapes = db.Region(unit_cell.begin_shapes_rec(index))
         if shapes.is_empty():
             continue
         unit_box = shapes.bbox().to_dtype(layout.dbu)
-        for row_index, row in enumerate(rows):
-            y = -row_index * row_height
-            implant.insert(box(unit_box.left, unit_box.bottom + y, unit_box.right + (len(row) - 1) * pitch, unit_box.top + y).to_itype(layout.dbu))
-    return implant
+        for y, slots in rows:
+            cover.insert(box(unit_box.left, unit_box.bottom + y, unit_box.right + (slots - 1) * pitch, unit_box.top + y).to_itype(layout.dbu))
+    return cover
 
 
 def _join_rows(cell: Cell, buses: dict, columns_x: list, rail: str) -> None:
@@ -203,3 +202,11 @@ def _join_rows(cell: Cell, buses: dict, columns_x: list, rail: str) -> None:
                 cell.via("met1", "met2", right - 0.2, y)
                 cell.add("met2", box(right - 0.4, y - BUS_WIDTH / 2, x + 0.2, y + BUS_WIDTH / 2))
             cell.via("met2", "met3", x, y, horizontal=False)
+
+
+def schematic(name: str, device: str = "nfet_01v8_lvt", w: float = 1.0, l: float = 4.0, units_a: int = 4, units_b: int = 4, **_) -> str:
+    rail = "VDD" if device.startswith("pfet") else "VSS"
+    lines = [f".subckt {name} DA DB G {rail}"]
+    for label, drain, units in (("MA", "DA", units_a), ("MB", "DB", units_b)):
+        lines.append(f"X{label} {drain} G {rail} {rail} sky130_fd_pr__{device} L={l:g} W={w:g} nf=1 m={units}")
+    return "\n".join(lines + [".ends", ""])

@@ -21,6 +21,7 @@ ROLES = (
     "source",
     "switch",
     "ring_switch",
+    "limiter",
     "load",
     "pullup",
     "pulldown",

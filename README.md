@@ -9,10 +9,13 @@ placement and wiring are done with klayout.db. Schematics are drawn in xschem.
 ## Building and testing
 
 `make` runs the sizing code and builds every netlist and layout from its device
-table into `build/`. Nothing under `build/` is committed, except that the device
-table and the sizing notes are also kept as `design/device_table.csv` and
-`doc/sizing.rst`, so a change of size shows up in review. `make ci` fails when
-they differ from a fresh build, and `make update-generated` refreshes them.
+table into `build/`. Besides the sample cells of the device table it draws two
+fixed-seed parameter sets of each primitive (`moutra/sweep.py`), whose netlists
+are written by the primitive's own `schematic()` function. Nothing under
+`build/` is committed, except that the device table and the sizing notes are
+also kept as `design/device_table.csv` and `doc/sizing.rst`, so a change of size
+shows up in review. `make ci` fails when they differ from a fresh build, and
+`make update-generated` refreshes them.
 
 The sizing code reads its device parameters from `tests/fixtures/device_params.csv`,
 which `python3 -m moutra.sizing.extract tests/fixtures/device_params.csv` takes
@@ -29,8 +32,9 @@ of `signoff/pending`. `.ci/run` installs what CI needs and calls `make ci`.
 | `make check-generated` | compares `design/device_table.csv` and `doc/sizing.rst` with the freshly built copies |
 | `make update-generated` | copies the freshly built table and sizing notes over the committed copies |
 | `make test` | pytest |
-| `make check-layout` | dummy, centroid and guard-ring checks on every layout built |
+| `make check-layout` | the layout check of each primitive (dummies, centroid, unit counts, guard rings) on every layout built |
 | `make signoff-primitives` | `signoff run signoff/primitives.toml` |
+| `make characterise` | the size sweep: twenty fixed-seed parameter sets of each primitive, drawn, checked and run through signoff's DRC and LVS, tabulated in `doc/primitive_sweep.rst`; not part of CI |
 | `make pending` | prints the open items |
 | `make ci` | all of the above |
 

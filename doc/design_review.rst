@@ -25,14 +25,14 @@ The figures of D1 to D15 come from hand analysis and single-device ngspice runs 
      - serious
      - The time fraction (f_H - f_t)/(f_H - f_L) was taken for mu, but the counter counts once per DCO cycle. At q = 0.70 and mu = 0.5 the true r is 0.8235 and not 0.850, and the 3% residual slope leaves about 3 C after trim.
      - The per-cycle relation mu = (1/f_t - 1/f_H)/(1/f_L - 1/f_H) is used with its exact inverse r = q/(q + mu(1 - q)).
-     - Unit test at q = 0.70 and mu = 0.5. Event model against the closed form. Lock-run mu taken back to temperature.
-     - open: loop unit test, event-model test, lock bench
+     - Unit test at q = 0.70 and mu = 0.5, with a hand count of 100 DCO cycles and round trips over q and mu (tests/test_loop_arithmetic.py). Event model against the closed form. Lock-run mu taken back to temperature.
+     - partly covered: closed forms in moutra.loop with their unit test; event model and lock bench not built
    * - D3
      - serious
      - The coarsest resolution step falls at 85 C and not at -40 C. With f_t = 40 kHz at ss and -40 C it is 0.47 C/LSB at 85 C, and a current that follows T^0.5 takes it over 0.5.
      - The step is evaluated every 5 C at every corner and the rings are sized for the worst one. The starting point is an f_t of at least 48 kHz at ss and -40 C.
-     - Sizing table of the step. Resolution row of the transfer bench.
-     - open: sizing resolution table, transfer resolution row
+     - Sizing table of the step (sizing notes, Rings, Resolution): the step is evaluated every 5 C at the five corners, and the coarsest is 0.417 C/LSB at ss and -20 C, not at 85 C, because the slope of I_t/I_s from the present bias is least there. The hand count of M and the slope at that point is a unit test. Resolution row of the transfer bench.
+     - partly covered: sizing resolution table; transfer resolution row not built
    * - D4
      - serious
      - At tt and 27 C the drain current of a weak-inversion nfet (L = 10 um) rises 7.7% as VDD goes up by 0.3 V. ln K and I_B move while the CTAT part of I_s does not, and the reading moves 5 to 9 C from 0.9 to 1.2 V against the specification's 3 C.
@@ -43,8 +43,8 @@ The figures of D1 to D15 come from hand analysis and single-device ngspice runs 
      - serious
      - Size faults were planned as patches on the generated device table, which make writes again. The narrowed pull-down may already sit at the 0.42 um floor, and the fault with L halved was allowed to fail a different row.
      - Size faults are planted in the sizing source with build = "make". The sizing code reports the pull-down width at which the pattern fails. A fault that misses its named row stays in as a listed miss.
-     - Fault entries on spec:supply_current and spec:low_side.
-     - open: resistor_length_halved and pulldown_narrowed faults
+     - Fault entries on spec:supply_current and spec:low_side. The sizing notes (Level shifter) give a flip margin of 18.6 at ss, -40 C and 0.8 V with a 0.42/0.5 pull-down, and the margin falls to one only near W = 0.023 um, below the 0.42 um floor, so the narrowed pull-down stays a listed miss.
+     - open: both faults wait for their benches; pulldown_narrowed cannot fail above the model floor
    * - D6
      - blocking
      - The CTAT pfet on the shared gate line carries a whole V_GS (0.376 V at ss and -40 C) with only 0.10 to 0.20 V of overdrive. It saturates, I_s tracks I_B and the reading goes flat.
@@ -67,20 +67,20 @@ The figures of D1 to D15 come from hand analysis and single-device ngspice runs 
      - blocking
      - An off pfet_01v8_lvt of W = 0.42 um at ff and 85 C leaks 216 nA at L = 0.35 um and 1.0 V, and 343 nA at 1.8 V. About 15 off pfets in the logic add up to some 3 uA against the specification's 400 nA.
      - Every pfet_01v8_lvt on 1.0 V has L of at least 2 um and every one on 1.8 V at least 4 um. Both floors are limits of the device table.
-     - Sum of worst-state off currents for each cell at ff and 85 C against its budget. Supply row.
-     - open: sizing leakage sums, supply bench
+     - Sum of worst-state off currents for each cell at ff and 85 C against its budget (sizing notes, Leakage). The sums are upper bounds: 0.03 nA for ptat_bias, 5.5 nA for tco_ring, 7.2 nA for dco_ring, 3.4 nA for phase_detector with its pfets at L = 4 um and 1.0 nA for level_shifter, and 16.2 nA for the sensor against the 30 nA leakage line. Supply row.
+     - partly covered: sizing leakage sums; supply bench not built
    * - D10
      - blocking
      - At ff and 85 C a ring switching pfet of L = 0.35 or 0.5 um leaks as much as the 10 to 13 nA starve current. At L = 2 um and ff, 70 C the leak still shifts r by 0.44% (2.5 C), because the TCO and the DCO run at different currents.
      - Ring switching pfets have L of at least 4 um, and their gate capacitance is carried in C_ring and q.
-     - I_leak/I_t and I_leak/I_s printed at ff, 70 and 85 C. Trim row of the transfer bench.
-     - open: sizing ring leakage print, transfer trim_error row
+     - I_leak/I_t and I_leak/I_s printed at ff, 70 and 85 C (sizing notes, Rings, Leakage). With 6 I_t and 3 I_s starving the rings, the pfet leak is 1.26 % of the TCO current at 70 C and 2.57 % at 85 C, and r moves by 0.08 % (0.46 C) and 0.21 % (1.18 C). The gate capacitance of the switching pair is carried in C_ring. Trim row of the transfer bench.
+     - partly covered: sizing ring leakage print; transfer trim_error row not built
    * - D11
      - serious
      - In the level shifter at ff and 85 C with VDDL = 1.2 V, the pfet of the low-side inverter leaks 248 nA against the specification's 20 nA.
      - The inverter pfet has L of at least 2 um and every VDDH pfet at least 4 um. Both input states are summed.
-     - Static row at ff_hot. Hand sum of leakages against ngspice DC.
-     - open: level_shifter static bench, leakage cross-check
+     - Static row at ff_hot. Hand sum of leakages against ngspice DC: the sizing notes give 0.82 nA in the worse input state at VDDL = 1.0 V, and the kit netlist at ff, 85 C gives 0.785 nA with IN high and 0.232 nA with IN low, within the 30 % of tests/test_level_shifter_crosscheck.py.
+     - partly covered: leakage cross-check; level_shifter static bench not built
    * - D12
      - serious
      - About 990 ring frequency points and 42 whole-sensor transients, with 6 to 9 s for every ngspice start, take over 45 minutes of CI on 2 cores.
@@ -97,8 +97,8 @@ The figures of D1 to D15 come from hand analysis and single-device ngspice runs 
      - minor
      - The plan called the MiM unit a few femtofarads. Magic's smallest unit is 2 x 2 um, about 9.2 fF (7.5 to 11.2 fF over the cap corners).
      - The unit size is corrected. TRIM is coarse and the stored gain does the fine part.
-     - Sizing table of the TRIM and CM steps.
-     - open: sizing TRIM and CM table
+     - Sizing table of the TRIM and CM steps (sizing notes, Rings, Cm and TRIM). With the 9.25 fF unit one TRIM code moves f_t by 6.47 % and one CM code f_L by 5.14 %. The corners take TRIM codes 1 to 4 about the nominal 2, so the four-bit range covers the spread of r at 30 C with a code to spare at each end. The CM step is above the 5 % lock margin, a listed miss (test_one_cm_code_moves_f_l_less_than_the_lock_margin).
+     - covered in the sizing code; CM step over the lock margin listed
    * - D15
      - minor
      - Headroom was planned at ss, -40 C and 0.9 V, where V_SG6 may reach only 0.82 V and the overdrive of M5 falls to 0.10 V. The specification holds 1.0 V over temperature and 0.9 V only at 27 C.

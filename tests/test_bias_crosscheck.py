@@ -9,7 +9,9 @@ from pathlib import Path
 
 import pytest
 
+from moutra import spice
 from moutra.sizing import bias, table
+from moutra.spice import END_MARK, SimulationError, within
 
 ROOT = Path(__file__).resolve().parents[1]
 TEMPLATE = ROOT / "tests" / "cases" / "ptat_bias.spice"
@@ -40,7 +42,6 @@ SUPPLY_FACTOR = 2.0
 
 TIMEOUT_S = 300
 WORKERS = 2
-END_MARK = "crosscheck end"
 SETTLED = "settled.inc"
 SWEEP_CIRCUIT = "sweep.cir"
 
@@ -49,17 +50,7 @@ class NetlistError(ValueError):
     pass
 
 
-class SimulationError(RuntimeError):
-    pass
-
-
 # comparisons
-
-def within(measured: float, expected: float, tolerance: float) -> bool:
-    """True when measured lies within tolerance of expected, relative to expected."""
-    if not (math.isfinite(measured) and math.isfinite(expected)) or expected == 0:
-        return False
-    return abs(measured / expected - 1) <= tolerance
 
 
 def factor_apart(first: float, second: float) -> float:
@@ -277,48 +268,13 @@ def probe_net(node: str) -> str:
     return node if node in ("gn", "ns") else f"xbias.{node}"
 
 
-def read_figures(log: str, names: list) -> dict:
-    """Each named figure of an ngspice log, exactly once; a truncated or garbled log raises SimulationError."""
-    if not any(line.strip() == END_MARK for line in log.splitlines()):
-        raise SimulationError(f"the log stops before '{END_MARK}'")
-    found = {}
-    for line in log.splitlines():
-        match = re.match(r"^\s*(\w+)\s*=\s*(\S+)", line)
-        if not match or match.group(1) not in names:
-            continue
-        name, text = match.groups()
-        if name in found:
-            raise SimulationError(f"{name} appears twice in the log")
-        try:
-            value = float(text)
-        except ValueError:
-            raise SimulationError(f"{name}: cannot read {text!r} as a number") from None
-        if not math.isfinite(value):
-            raise SimulationError(f"{name}: {text!r} is not a finite number")
-        found[name] = value
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise SimulationError(f"the log has no {', '.join(missing)}")
-    return found
-
-
 def simulate(corner: str, folder: Path, cell: str, rows: dict, nodes: list) -> dict:
     sweeps = corner == "tt"
     (folder / "cell.spice").write_text(cell)
-    (folder / "bench.sp").write_text(bench_deck(corner, rows, nodes, sweeps))
     if sweeps:
         (folder / SWEEP_CIRCUIT).write_text(sweep_circuit(corner, rows))
-    try:
-        result = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=folder, capture_output=True, text=True, timeout=TIMEOUT_S)
-    except FileNotFoundError:
-        raise SimulationError("ngspice is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"ngspice at {corner} ran past {TIMEOUT_S} s") from None
-    log = result.stdout + result.stderr
-    (folder / "bench.log").write_text(log)
-    if result.returncode != 0:
-        raise SimulationError(f"ngspice at {corner} exited with {result.returncode}:\n{log[-2000:]}")
-    return read_figures(result.stdout, ramp_figures() + (sweep_figures() if sweeps else []))
+    return spice.run(folder, bench_deck(corner, rows, nodes, sweeps), ramp_figures() + (sweep_figures() if sweeps else []),
+                     label=f"ngspice at {corner}", timeout_s=TIMEOUT_S)
 
 
 # fixtures
@@ -518,33 +474,6 @@ def test_settled_state_takes_a_near_point(changes):
 def test_settled_state_refuses_another_state(changes, message):
     with pytest.raises(SimulationError, match=message):
         settled_state(settled_found(**changes))
-
-
-# log reader
-
-GOOD_LOG = f"""
-bias_judge          =  1.492000e-09
-it_judge = 1.6230000000e-09
- meas tran other find x at=1m failed!
-{END_MARK}
-"""
-
-
-def test_reader_takes_both_print_forms():
-    assert read_figures(GOOD_LOG, ["bias_judge", "it_judge"]) == {"bias_judge": 1.492e-9, "it_judge": 1.623e-9}
-
-
-@pytest.mark.parametrize("log, message", [
-    (GOOD_LOG[: GOOD_LOG.index("it_judge") + 12], "stops before"),
-    (GOOD_LOG.replace("1.6230000000e-09", "1.62x0e-09"), "cannot read"),
-    (GOOD_LOG.replace("1.6230000000e-09", "nan"), "not a finite number"),
-    (GOOD_LOG.replace("it_judge = 1.6230000000e-09\n", ""), "has no it_judge"),
-    (GOOD_LOG.replace("it_judge", "bias_judge"), "appears twice"),
-    ("", "stops before"),
-])
-def test_reader_refuses_a_bad_log(log, message):
-    with pytest.raises(SimulationError, match=message):
-        read_figures(log, ["bias_judge", "it_judge"])
 
 
 def test_simulation_fails_without_ngspice(tmp_path, monkeypatch, rows):

@@ -677,6 +677,10 @@ def test_unknown_corner_fails(tmp_path):
 
 
 def test_extraction_reproduces_fixture_rows(monkeypatch, table):
+    # The fit range is chosen for each model over every geometry, so a run of one
+    # geometry starts from the range the fixture settled on.
+    settled = table.params(*NFET, "tt", 25).fit_ic_min
+    monkeypatch.setattr(extract, "FIT_RANGES", tuple(pair for pair in extract.FIT_RANGES if pair[0] >= settled))
     monkeypatch.setattr(extract, "TEMPERATURES", (25, 30))
     rows = extract.extract([NFET], ("tt",))
     assert [row["temp_c"] for row in rows] == [25, 30]

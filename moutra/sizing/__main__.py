@@ -12,6 +12,11 @@ MODULES = (
     "moutra.sizing.samples",
     "moutra.sizing.bias",
     "moutra.sizing.study",
+    "moutra.sizing.rings",
+    "moutra.sizing.phase_detector",
+    "moutra.sizing.level_shifter",
+    # last, because its sums read the rows of every module above
+    "moutra.sizing.leakage",
 )
 
 

@@ -1,7 +1,6 @@
 """PTAT bias: the loop of M1 to M7, its CTAT gate bias, the I_s generator and the start-up."""
 
 import math
-import textwrap
 from dataclasses import dataclass, replace
 from functools import lru_cache
 
@@ -9,6 +8,7 @@ import numpy as np
 
 from moutra.sizing import models, study
 from moutra.sizing.table import Row
+from moutra.sizing.notes import fill, list_table
 
 CELL = "ptat_bias"
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
@@ -426,16 +426,8 @@ def rows() -> list:
 
 # notes
 
-def _table(heads: list, lines: list) -> str:
-    text = [".. list-table::", "   :header-rows: 1", ""]
-    for values in [heads] + lines:
-        text.append(f"   * - {values[0]}")
-        text += [f"     - {value}" for value in values[1:]]
-    return "\n".join(text)
 
 
-def _fill(text: str) -> str:
-    return textwrap.fill(" ".join(text.split()), 79)
 
 
 def _number(value: float, digits: int = 3) -> str:
@@ -445,7 +437,7 @@ def _number(value: float, digits: int = 3) -> str:
 def sections() -> list:
     sizes = size()
     parts = ["PTAT bias\n---------"]
-    parts.append(_fill(f"""
+    parts.append(fill(f"""
         M2 (one unit) and M1 ({RATIO} units)
         share a gate, so branch A carries {RATIO} times the current of branch B. M3 is the pfet
         diode of branch A. M4 mirrors it in branch B from its own well, with its source one drop
@@ -454,7 +446,7 @@ def sections() -> list:
         at VDD minus V_SG6. Every ratio device and mirror output has a cascode. I_s is the current
         of a second triode pfet R7 on the gate line of M5, across which the buffered tap of a
         string of {DIVIDER} diode-connected pfets puts V_SG6/{DIVIDER}, plus {SHARE:g} I_B."""))
-    parts.append(_fill("""
+    parts.append(fill("""
         Every figure below is computed by ``python3 -m moutra.sizing`` (the ``make sizing``
         target) from the device parameters in tests/fixtures/device_params.csv, which
         ``python3 -m moutra.sizing.extract`` took from the kit's models. Devices are modelled by
@@ -473,7 +465,7 @@ def sections() -> list:
         ["I_B share in I_s", f"{SHARE:g}", "the chosen attempt of the I_s study"],
         ["cascode gate diodes", f"nfet {sizes.cascode_n_stack}, pfet {sizes.cascode_p_stack} x {LONG[0]:g}/{LONG[1]:g}", f"gates about {CASCODE_OFFSET_V:g} V from the ratio devices' gates"],
     ]
-    parts.append("Sizes\n~~~~~\n\n" + _table(heads, lines))
+    parts.append("Sizes\n~~~~~\n\n" + list_table(heads, lines))
 
     # PTAT slope
     lines = []
@@ -483,10 +475,10 @@ def sections() -> list:
             p = models.params(PFET, *PFET_UNIT, corner, temp_c)
             cells.append(f"{p.eta:.3f}, {1e3 * p.eta * models.thermal_voltage(temp_c) * math.log(RATIO):.1f}")
         lines.append(cells)
-    parts.append("PTAT slope\n~~~~~~~~~~\n\n" + _fill(f"""
+    parts.append("PTAT slope\n~~~~~~~~~~\n\n" + fill(f"""
         The drop across M5 is eta V_T ln {RATIO} while M3 and M4 stay in weak inversion, with eta
         the weak-inversion slope factor of the pfet unit taken from the kit's models. Each entry
-        gives eta and the drop in mV.""") + "\n\n" + _table(["corner", "-40 C", "27 C", "85 C"], lines))
+        gives eta and the drop in mV.""") + "\n\n" + list_table(["corner", "-40 C", "27 C", "85 C"], lines))
 
     # loop solutions
     lines = []
@@ -502,7 +494,7 @@ def sections() -> list:
                           f"{point.vptat_v * 1e3:.1f}", f"{point.vsg6_v:.3f}", _number(point.levels["M2"], 2),
                           _number(point.levels["M3"], 2), _number(point.levels["M4"], 2), _number(point.levels["M6"], 2),
                           ", ".join(others) or "none"])
-    parts.append("Loop solutions\n~~~~~~~~~~~~~~\n\n" + _fill(f"""
+    parts.append("Loop solutions\n~~~~~~~~~~~~~~\n\n" + fill(f"""
         The loop is solved for I_B at 1.0 V by scanning from 1 pA to 1 uA for every current that M5
         carries back. The loop gain is d ln I(M5) / d ln I_B at the solution and must stay below
         one for a stable point. A solution counts only where M6 is above weak inversion
@@ -510,7 +502,7 @@ def sections() -> list:
         weak-inversion state. M3 and M4 must stay below {WEAK:g} for the drop to be PTAT. The last
         column lists every other root with its loop gain, so a strong-inversion solution would show
         there.""")
-        + "\n\n" + _table(["corner", "T (C)", "I_B (nA)", "loop gain", "drop (mV)", "V_SG6 (V)", "IC M2", "IC M3",
+        + "\n\n" + list_table(["corner", "T (C)", "I_B (nA)", "loop gain", "drop (mV)", "V_SG6 (V)", "IC M2", "IC M3",
                              "IC M4", "IC M6", "other roots, nA (gain)"], lines))
 
     # ratio and study figures
@@ -526,9 +518,9 @@ def sections() -> list:
             point = attempt(corner, temp_c)
             cells.append("none" if isinstance(point, str) else f"{point.ratio:.4f}")
         lines.append(cells)
-    text = "I_t over I_s\n~~~~~~~~~~~~\n\n" + _table(["corner", "-40 C", "30 C", "85 C"], lines) + "\n\n"
+    text = "I_t over I_s\n~~~~~~~~~~~~\n\n" + list_table(["corner", "-40 C", "30 C", "85 C"], lines) + "\n\n"
     if figures is None:
-        text += _fill(f"The four study figures cannot be computed from the hand analysis, because the loop has no solution at one point: {reason}.")
+        text += fill(f"The four study figures cannot be computed from the hand analysis, because the loop has no solution at one point: {reason}.")
     else:
         worst = figures["worst"]
         study = [
@@ -537,32 +529,32 @@ def sections() -> list:
             ["change from 0.9 to 1.2 V at 27 C", "%", f"{worst['supply_pct']:.3f}", f"at most {STUDY_LIMITS['supply_pct']:g}"],
             ["bias current at tt, 27 C", "nA", f"{worst['current_na']:.1f}", f"at most {STUDY_LIMITS['current_na']:g}"],
         ]
-        text += _fill("The four figures of the I_s study from the hand analysis, each the worst over the five corners:") + "\n\n"
-        text += _table(["figure", "unit", "hand analysis", "target"], study)
+        text += fill("The four figures of the I_s study from the hand analysis, each the worst over the five corners:") + "\n\n"
+        text += list_table(["figure", "unit", "hand analysis", "target"], study)
     parts.append(text)
 
     # triode
     lines = [[row["device"], f"{row['corner']}, {row['temp_c']:g} C, {row['vdd']:g} V", f"{row['vsd_v'] * 1e3:.1f}",
               f"{row['vov_v'] * 1e3:.1f}", f"{row['ratio']:.2f}", "pass" if row["ratio"] <= TRIODE_LIMIT else "fail"]
              for row in _safe(triode_checks)]
-    parts.append("Triode devices\n~~~~~~~~~~~~~~\n\n" + _fill(f"""
+    parts.append("Triode devices\n~~~~~~~~~~~~~~\n\n" + fill(f"""
         M5 and R7 must stay in deep triode, with V_SD at most {TRIODE_LIMIT:g} times the overdrive
         V_SG6 - V_T0 of their shared gate line.""") + "\n\n"
-        + _table(["device", "point", "V_SD (mV)", "overdrive (mV)", "V_SD/V_ov", "result"], lines))
+        + list_table(["device", "point", "V_SD (mV)", "overdrive (mV)", "V_SD/V_ov", "result"], lines))
 
     # headroom
     lines = [[row["stack"], f"{row['corner']}, {row['temp_c']:g} C, {row['vdd']:g} V", f"{row['need_v']:.3f}",
               f"{row['margin_v'] * 1e3:.0f}"] for row in _safe(headroom)]
-    parts.append("Headroom\n~~~~~~~~\n\n" + _fill(f"""
+    parts.append("Headroom\n~~~~~~~~\n\n" + fill(f"""
         Each stack needs its gate-source voltages and {SATURATION_UT:g} V_T for every saturated
         device between the rails. The ss, -40 C, 0.9 V point is the crossing that runs outside
-        CI.""") + "\n\n" + _table(["stack", "point", "needs (V)", "margin (mV)"], lines))
+        CI.""") + "\n\n" + list_table(["stack", "point", "needs (V)", "margin (mV)"], lines))
 
     # start-up and budget
     leak = _safe(startup_leak)
     if leak:
         leak = leak[0]
-        parts.append("Start-up\n~~~~~~~~\n\n" + _fill(f"""
+        parts.append("Start-up\n~~~~~~~~\n\n" + fill(f"""
             The pull-up is two pfets of {STARTUP_UNIT[0]:g}/{STARTUP_UNIT[1]:g} in series. Off at ff and
             85 C with 1.0 V across, they leak about as one device of twice the length,
             {leak['leak_a'] * 1e12:.2f} pA, against {STARTUP_LEAK_SHARE * 100:g}% of the M1 current,
@@ -571,7 +563,7 @@ def sections() -> list:
     missed = problems()
     text = "Margins missed\n~~~~~~~~~~~~~~\n\n"
     if missed:
-        text += _fill("The hand analysis finds these margins missed. Each stays open until the design changes.") + "\n\n"
+        text += fill("The hand analysis finds these margins missed. Each stays open until the design changes.") + "\n\n"
         text += "\n".join(f"- {line}" for line in missed)
     else:
         text += "The hand analysis finds no margin missed."

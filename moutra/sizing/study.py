@@ -1,7 +1,8 @@
 """Record of the I_s generator study, as printed by its probe."""
 
-import textwrap
 from dataclasses import dataclass
+
+from moutra.sizing.notes import fill, list_table
 
 COMMAND = "python3 benches/probes/bias_study.py --jobs 3"
 RUN = "ngspice-45 with the kit's combined models, run on 2026-12-22"
@@ -51,34 +52,29 @@ def _figure(value, digits: int) -> str:
     return "not measured" if value is None else f"{value:.{digits}f}"
 
 
-def _fill(text: str) -> str:
-    return textwrap.fill(" ".join(text.split()), 79)
 
 
 def sections() -> list:
     heads = ("attempt", "probe", "I_s generator", "least slope (%/C)", "process shape (C)", "supply change (%)",
              "current at tt, 27 C (nA)", "outcome")
-    lines = [".. list-table::", "   :header-rows: 1", ""]
     body = [heads] + [(a.label, f"``{a.probe}``", a.generator, _figure(a.slope, 3), _figure(a.shape, 2),
                        _figure(a.supply, 3), _figure(a.current, 1), a.outcome) for a in ATTEMPTS]
     body.append(("target", "", "", f"at least {LIMITS['slope']:g}", f"at most {LIMITS['shape']:g}",
                  f"at most {LIMITS['supply']:g}", f"at most {LIMITS['current']:g}", ""))
-    for values in body:
-        lines.append(f"   * - {values[0]}")
-        lines += [f"     - {value}" for value in values[1:]]
+    lines = list_table(body[0], body[1:])
 
     typical = CORE_BIAS_NA["tt"]
-    text = ["I_s study\n---------", _fill(f"""
+    text = ["I_s study\n---------", fill(f"""
         Every attempt was run at transistor level on the planned loop by ``{COMMAND}`` ({RUN}). Each
         corner's VDD ramp at 27 C gives the operating point, and a second deck sweeps temperature
         from 85 down to -40 C and the supply from 0.9 to 1.2 V from that point. The probe's loop has
         ideal cascode gate offsets of 0.2 V and a start-up kick, and attempts 1 and 3 an ideal divider
         and buffer, so its current leaves out the buffer. The figures are the worst over tt, ss, ff,
         sf and fs. Process shape scales each corner's ln(I_t/I_s) to tt at 30 C and takes the
-        difference to C through the local slope of tt."""), "\n".join(lines), _fill(f"""
+        difference to C through the local slope of tt."""), lines, fill(f"""
         No attempt meets the four figures, so the best is kept and the item stays on the open list.
         The rule for the best was the largest I_B share whose slope at tt stays above 0.15 %/C,
-        which picks ``{CHOSEN}``."""), _fill(f"""
+        which picks ``{CHOSEN}``."""), fill(f"""
         The loop itself is the cause. The probe ``core`` holds I_s constant, and I_B at tt is
         {typical[0]:g}, {typical[1]:g} and {typical[2]:g} nA at -40, 30 and 85 C, so the loop's
         own current is not monotonic. The drop across M5 comes from the pfet pair, whose

@@ -7,6 +7,7 @@ from dataclasses import dataclass, fields
 from pathlib import Path
 
 from moutra.devices import DEVICES, LIMIT_TOLERANCE, size_problems
+from moutra.sizing.notes import list_table
 
 SUPPLIES = (1.0, 1.8)
 ROLES = (
@@ -25,6 +26,8 @@ ROLES = (
     "load",
     "pullup",
     "pulldown",
+    "logic",
+    "hysteresis",
     "capacitor",
 )
 
@@ -163,11 +166,7 @@ def tcl_text(rows: list) -> str:
 def rst_table(rows: list) -> str:
     check(rows)
     heads = ("cell", "device", "model", "W (um)", "L (um)", "units", "stack", "supply (V)", "role")
-    lines = [".. list-table::", "   :header-rows: 1", ""]
-    for values in [heads] + [[_text(getattr(row, column)) for column in COLUMNS] for row in rows]:
-        lines.append(f"   * - {values[0]}")
-        lines += [f"     - {value}" for value in values[1:]]
-    return "\n".join(lines) + "\n"
+    return list_table(heads, [[_text(getattr(row, column)) for column in COLUMNS] for row in rows]) + "\n"
 
 
 # reader

@@ -1,0 +1,1 @@
+"""Behavioural loop of the sensor: per-cycle arithmetic, trim and reading."""

@@ -19,8 +19,9 @@ shows up in review. `make ci` fails when they differ from a fresh build, and
 
 The sizing code reads its device parameters from `tests/fixtures/device_params.csv`,
 which `python3 -m moutra.sizing.extract tests/fixtures/device_params.csv` takes
-from the kit's models in about two minutes. Run it again after changing the list
-of geometries in `moutra/sizing/extract.py`; `make` never runs it.
+from the kit's models (95 s on two pinned cores for the fifteen geometries of
+2026-12-23). Run it again after changing the list of geometries in
+`moutra/sizing/extract.py`; `make` never runs it.
 
 `make ci` is the test command. It builds, runs the unit tests and the layout
 checks, signs off the configurations under `signoff/`, and prints the open items
@@ -55,7 +56,7 @@ replaced.
 
 | folder | contents |
 |---|---|
-| `moutra/` | the Python package: devices, geometry, primitives, checks, sizing |
+| `moutra/` | the Python package: devices, geometry, primitives, checks, sizing, and the loop arithmetic (`moutra.loop`) |
 | `design/` | the committed copy of the generated device table |
 | `xschem/` | schematics and the xschemrc |
 | `benches/` | ngspice testbenches; `benches/probes` holds decks and scripts that try a circuit idea, where ideal elements may stand |

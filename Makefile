@@ -5,12 +5,15 @@ SIGNOFF ?= signoff
 PAIRS := pair_interdigitated pair_ratio
 SAMPLES := $(PAIRS) mirror_ratio starved_stage mim_bank
 
+# sensor cells with a schematic and no layout yet
+BLOCKS := ptat_bias
+
 # the size sweep: fixed seeds, two in CI and twenty under make characterise
-PRIMITIVES := matched_pair guard_ring current_mirror starved_inverter mim_array
+PRIMITIVES := matched_pair guard_ring current_mirror starved_inverter mim_array stack
 SEEDS := 1 2
 CHARACTERISE_SEEDS := $(shell seq 1 20)
 SWEPT := $(foreach primitive,$(PRIMITIVES),$(foreach seed,$(SEEDS),$(primitive)_s$(seed)))
-CELLS := $(SAMPLES) $(SWEPT)
+CELLS := $(SAMPLES) $(SWEPT) $(BLOCKS)
 
 # layout check of each cell
 CHECKED_matched_pair := $(PAIRS) $(filter matched_pair_%,$(SWEPT))
@@ -18,20 +21,22 @@ CHECKED_guard_ring := $(filter guard_ring_%,$(SWEPT))
 CHECKED_current_mirror := mirror_ratio $(filter current_mirror_%,$(SWEPT))
 CHECKED_starved_inverter := starved_stage $(filter starved_inverter_%,$(SWEPT))
 CHECKED_mim_array := mim_bank $(filter mim_array_%,$(SWEPT))
+CHECKED_stack := $(filter stack_%,$(SWEPT))
 SOURCES := $(shell find moutra -name '*.py')
 SIZING_SOURCES := $(shell find moutra/sizing -type f -not -path '*/__pycache__/*') moutra/devices.py $(wildcard tests/fixtures/*.csv)
 SIZING := build/sizing/device_table.csv build/sizing/device_table.tcl build/sizing/sizing.rst
 
 # committed copy, then the file it is built as
-GENERATED := design/device_table.csv:build/sizing/device_table.csv doc/sizing.rst:build/sizing/sizing.rst
+GENERATED := design/device_table.csv:build/sizing/device_table.csv doc/sizing.rst:build/sizing/sizing.rst \
+	xschem/ptat_bias.sch:build/schematics/ptat_bias.sch
 
-NETLISTS := $(SAMPLES:%=build/netlist/%.spice)
+NETLISTS := $(SAMPLES:%=build/netlist/%.spice) $(BLOCKS:%=build/netlist/%.spice)
 SWEPT_NETLISTS := $(SWEPT:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
 .DELETE_ON_ERROR:
 
-.PHONY: all sizing netlists layouts check-layout check-generated update-generated test signoff-primitives characterise pending ci clean
+.PHONY: all sizing netlists layouts check-layout check-generated update-generated test signoff-primitives signoff-sensor characterise pending ci clean
 
 all: sizing netlists layouts
 
@@ -42,6 +47,10 @@ layouts: $(LAYOUTS)
 
 $(SIZING) &: $(SIZING_SOURCES)
 	$(PYTHON) -m moutra.sizing build/sizing
+
+# schematics drawn from the device table, committed under xschem/
+build/schematics/%.sch: build/sizing/device_table.csv $(wildcard moutra/schematics/*.py)
+	$(PYTHON) -m moutra.schematics build/schematics --table $<
 
 build/netlist/%.spice: xschem/%.sch build/sizing/device_table.tcl xschem/xschemrc
 	mkdir -p build/netlist
@@ -59,13 +68,13 @@ check-layout: $(LAYOUTS) $(NETLISTS) $(SWEPT_NETLISTS)
 	  $(PYTHON) -m moutra.checks $(kind) build/gds/$$cell.gds --netlist build/netlist/$$cell.spice || status=1; \
 	done;) exit $$status
 
-check-generated: $(SIZING)
+check-generated: $(SIZING) build/schematics/ptat_bias.sch
 	@status=0; for pair in $(GENERATED); do \
 	  committed=$${pair%%:*}; built=$${pair#*:}; \
 	  diff -u $$committed $$built || { echo "$$committed differs from $$built; refresh it with make update-generated"; status=1; }; \
 	done; exit $$status
 
-update-generated: $(SIZING)
+update-generated: $(SIZING) build/schematics/ptat_bias.sch
 	@for pair in $(GENERATED); do \
 	  committed=$${pair%%:*}; built=$${pair#*:}; \
 	  mkdir -p $$(dirname $$committed) && cp $$built $$committed && echo "$$committed"; \
@@ -77,6 +86,9 @@ test:
 signoff-primitives: all
 	$(SIGNOFF) run signoff/primitives.toml
 
+signoff-sensor: all
+	$(SIGNOFF) run signoff/temp_sensor.toml
+
 # twenty parameter sets a primitive, outside CI; the table is committed
 characterise: build/sizing/device_table.csv
 	$(PYTHON) -m moutra.characterise --table build/sizing/device_table.csv build/characterise doc/primitive_sweep.rst --seeds $(CHARACTERISE_SEEDS)
@@ -86,7 +98,7 @@ pending:
 	@grep -v '^#' signoff/pending
 
 ci:
-	@status=0; $(MAKE) --no-print-directory all test check-layout signoff-primitives || status=1; \
+	@status=0; $(MAKE) --no-print-directory all test check-layout signoff-primitives signoff-sensor || status=1; \
 	$(MAKE) --no-print-directory check-generated || status=1; \
 	$(MAKE) --no-print-directory pending; exit $$status
 

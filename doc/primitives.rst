@@ -161,6 +161,29 @@ L = 1 um and pfets of W = 0.42 um, L = 2 um, in 1286.7 um2 (primitives sign-off
 run, signoff 1.6c, 2026-12-23). The unit size and the switch sizes of the
 sensor's banks are set by the ring sizing, which is not done yet.
 
+Stack
+-----
+
+A stack is a chain of equal transistors in series with a common gate, the
+long triode resistors and diodes of the bias (M5 is 11 pfets of 0.42/20). The
+chain is folded into rows of at most ``per_row`` devices, eight by default,
+joined on met2 at alternate ends. Neighbours are joined drain to source by
+met1 plates across the gap, each row has a dummy at each end, and the gate
+bars of the rows are joined by a met2 column. An nfet stack sits in a p+ ring
+on VSS. A pfet stack sits in an n-well ring whose net is a parameter, so that
+a stack can sit in a well of its own (M4's well is on x). A folded stack whose
+shortest row holds one device needs L above 0.6 um, or the gate column does
+not fit, and the generator refuses it.
+
+=========== ===================================================
+pin         net
+=========== ===================================================
+S           start of the chain, bottom row
+D           end of the chain, last row
+G           the common gate
+bulk        the ring's net (VSS for nfets, VDD or the given net for pfets)
+=========== ===================================================
+
 Layout checks
 -------------
 
@@ -184,6 +207,9 @@ current_mirror      a row end holds no dummy; the units wired as a device
                     device or to two
 starved_inverter    a row end holds no dummy; the count of active transistors
                     of each kind differs from the netlist
+stack               a row end holds no dummy; the count of active transistors
+                    differs from the netlist; a gate is off G; the transistors
+                    do not form one chain from S to D
 mim_array           a grid place is empty or doubled; a ring place is not a
                     dummy; units differ in size; the active units do not share
                     one top net; the bit groups are not 1, 2, 4 ... units, or
@@ -212,9 +238,9 @@ options such as the device kind, the cascode, the pair style and the swing
 limiting step through their values with the seed. ``make ci`` builds seeds 1
 and 2 of each primitive, so both settings of every option are drawn, and the
 primitives sign-off run checks their DRC and LVS beside the samples. ``make
-characterise`` builds seeds 1 to 20 of each, 100 cells, runs the layout checks
+characterise`` builds seeds 1 to 20 of each, 120 cells, runs the layout checks
 and a DRC and LVS sign-off run of them, and writes the table of the Primitive
-size sweep page. Its last run (signoff 1.6c, 2026-12-23) passed all 100 cells
+size sweep page. Its last run (signoff 1.6c, 2026-12-23) passed all 120 cells
 in the layout checks, DRC and LVS. The sweep does not simulate the cells.
 
 Sample cells
@@ -263,11 +289,12 @@ in B, and that row will be sized with the bias.
 pair_interdigitated is drawn, checked and signed off in DRC and LVS, but no
 testbench measures it yet.
 
-Three planted faults are run by the sign-off run. guard_ring_segment_deleted
+Four planted faults are run by the sign-off run. guard_ring_segment_deleted
 leaves out the bottom segment of the tap ring in the generator, and ``make
 check-layout`` must then fail with "guard ring is not closed".
 mirror_dummy_deleted leaves out the dummy at the left end of each mirror row,
 and the check must say "no dummy at the left end of row 1".
 mim_dummy_unit_deleted leaves out the dummy unit at the bottom-left corner of
 each MiM array, and the check must say "no dummy unit at column 1 of the
-bottom row".
+bottom row". stack_dummy_deleted leaves out the dummy at the right end of
+each stack row, and the check must say "no dummy at the right end of row 1".

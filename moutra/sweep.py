@@ -5,7 +5,7 @@
 
 import random
 
-PRIMITIVES = ("matched_pair", "guard_ring", "current_mirror", "starved_inverter", "mim_array")
+PRIMITIVES = ("matched_pair", "guard_ring", "current_mirror", "starved_inverter", "mim_array", "stack")
 CI_SEEDS = (1, 2)
 CHARACTERISE_SEEDS = tuple(range(1, 21))
 STEP = 0.05
@@ -76,12 +76,26 @@ def _bank(draw, seed):
     }
 
 
+def _stack(draw, seed):
+    device = (NFET, PFET)[seed % 2]
+    bulk = "VSS" if device == NFET else ("VDD", "X")[seed // 2 % 2]
+    return {
+        "device": device,
+        "w": _size(draw, 0.42, 2.0),
+        "l": _size(draw, 2.0 if device == PFET else 0.65, 20.0),
+        "count": draw.randint(1, 19),
+        "bulk": bulk,
+        "per_row": draw.randint(1, 8),
+    }
+
+
 DRAWS = {
     "matched_pair": _pair,
     "guard_ring": _ring,
     "current_mirror": _mirror,
     "starved_inverter": _stage,
     "mim_array": _bank,
+    "stack": _stack,
 }
 
 

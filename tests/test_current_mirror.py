@@ -1,10 +1,11 @@
-import klayout.db as db
 import pytest
 
-from moutra.checks import CheckError, extract, rows
+from moutra.checks import CheckError
 from moutra.checks.mirror import check_file
 from moutra.primitives.current_mirror import current_mirror, schematic, unit_order
 from moutra.sizing import samples
+
+from layout_edits import without_device
 
 SAMPLE = "mirror_ratio"
 PFET = {"device": "pfet_01v8_lvt", "w": 0.42, "l": 2.0, "units": (2, 3, 1)}
@@ -34,20 +35,6 @@ def cells(tmp_path_factory, device_cache):
     return paths
 
 
-def without_unit(path, slot: int, copy):
-    """A copy of the GDS with the unit at one slot of the bottom row deleted."""
-    layout = db.Layout()
-    layout.read(str(path))
-    top = layout.top_cell()
-    devices, _ = extract(layout, top)
-    unit = rows(devices)[0][slot]
-    point = db.DPoint(unit.x, unit.y)
-    holders = [instance for instance in top.each_inst() if instance.dbbox().contains(point)]
-    min(holders, key=lambda instance: instance.dbbox().area()).delete()
-    layout.write(str(copy))
-    return copy
-
-
 # clean cells
 
 @pytest.mark.parametrize("name", [SAMPLE, "mirror_pfet"])
@@ -60,14 +47,14 @@ def test_clean_cell_passes(cells, name):
 @pytest.mark.parametrize("side, slot", [("left", 0), ("right", -1)])
 def test_missing_dummy_fails(cells, side, slot, tmp_path):
     gds, spice = cells[SAMPLE]
-    copy = without_unit(gds, slot, tmp_path / gds.name)
+    copy = without_device(gds, 0, slot, tmp_path / gds.name)
     assert check_file(copy, spice) == (SAMPLE, [f"no dummy at the {side} end of row 1"])
 
 
 def test_missing_output_unit_fails(cells, tmp_path):
     gds, spice = cells[SAMPLE]
     slot = 1 + unit_order(sample_options()["units"]).index(1)
-    copy = without_unit(gds, slot, tmp_path / gds.name)
+    copy = without_device(gds, 0, slot, tmp_path / gds.name)
     assert check_file(copy, spice) == (SAMPLE, ["MOUT: 3 units in the layout, 4 in the schematic"])
 
 

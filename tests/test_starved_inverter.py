@@ -1,12 +1,12 @@
 
-import klayout.db as db
 import pytest
 
-from moutra.checks.dummies import rows
-from moutra.checks.extract import CheckError, extract
+from moutra.checks.extract import CheckError
 from moutra.checks.stage import check_file
 from moutra.primitives.starved_inverter import schematic, starved_inverter
 from moutra.sizing import samples, table
+
+from layout_edits import without_device
 
 DEVICES = {"starve_p": "MPS", "switch_p": "MP", "switch_n": "MN", "starve_n": "MNS", "limiter_p": "ML", "limiter_n": "MH"}
 
@@ -23,19 +23,6 @@ def sample(tmp_path_factory, device_cache):
     starved_inverter("starved_stage", cache=device_cache, **sample_sizes()).write(str(gds))
     netlist.write_text(schematic("starved_stage", **sample_sizes()))
     return gds, netlist
-
-
-def without_device(gds, row: int, slot: int, copy):
-    """A copy of the layout with the device instance at one place of one row deleted."""
-    layout = db.Layout()
-    layout.read(str(gds))
-    top = layout.top_cell()
-    device = rows(extract(layout, top)[0])[row][slot]
-    point = db.DPoint(device.x, device.y)
-    holders = [instance for instance in top.each_inst() if instance.dbbox().contains(point)]
-    min(holders, key=lambda instance: instance.dbbox().area()).delete()
-    layout.write(str(copy))
-    return copy
 
 
 # clean cells

@@ -15,6 +15,7 @@ SWITCHES = {
     "current_mirror": ("cascode",),
     "starved_inverter": ("limit_swing",),
     "mim_array": (),
+    "stack": ("device",),
 }
 
 
@@ -45,6 +46,9 @@ def test_every_drawn_size_has_a_model(seed):
             if model == "pfet_01v8_lvt":
                 assert l >= table.PFET_MIN_L_1V0
         assert parameters.get("switch_p", (0, 4.0))[1] >= table.PFET_MIN_L_RING_SWITCH
+    stack = sweep.parameters("stack", seed)
+    assert size_problems(stack["device"], stack["w"], stack["l"]) == []
+    assert stack["device"] == "nfet_01v8_lvt" or stack["l"] >= table.PFET_MIN_L_1V0
     for primitive in ("matched_pair", "current_mirror"):
         parameters = sweep.parameters(primitive, seed)
         assert size_problems(parameters["device"], parameters["w"], parameters["l"]) == []
@@ -69,3 +73,9 @@ def test_makefile_draws_the_configured_cells():
     pairs = re.search(r"^PAIRS := (.+)$", makefile, re.MULTILINE).group(1).split()
     assert tuple(int(seed) for seed in seeds) == sweep.CI_SEEDS
     assert sorted(pairs + samples) == sorted(build.SAMPLES)
+
+
+def test_makefile_draws_every_block():
+    makefile = (ROOT / "Makefile").read_text()
+    blocks = re.search(r"^BLOCKS := (.+)$", makefile, re.MULTILINE).group(1).split()
+    assert sorted(blocks) == sorted(build.BLOCKS)

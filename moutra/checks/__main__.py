@@ -13,6 +13,7 @@ FILE_CHECKS = {
     "current_mirror": "moutra.checks.mirror",
     "starved_inverter": "moutra.checks.stage",
     "mim_array": "moutra.checks.mim",
+    "stack": "moutra.checks.stack",
 }
 KINDS = ("matched_pair", "guard_ring") + tuple(FILE_CHECKS)
 

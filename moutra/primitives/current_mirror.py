@@ -1,12 +1,12 @@
 """Current mirror of unit fingers in one row, with an optional cascode row, inside a guard ring."""
 
 from dataclasses import dataclass
-from numbers import Integral, Real
+from numbers import Integral
 
 import klayout.db as db
 
 from moutra import devices
-from moutra.geometry import GRID, Cell, box, snap, snap_up
+from moutra.geometry import Cell, box, snap, snap_up
 from moutra.primitives.guard_ring import MET1_WIDTH, guard_ring, ring_metal_centre
 from moutra.primitives.matched_pair import (
     BUS_CLEAR,
@@ -20,7 +20,7 @@ from moutra.primitives.matched_pair import (
     implant_cover,
     tie_dummy,
 )
-from moutra.sizing.table import PFET_MIN_L_1V0
+from moutra.primitives.sizes import check_transistor
 
 MODELS = ("nfet_01v8_lvt", "pfet_01v8_lvt")
 KIT_PREFIX = "sky130_fd_pr__"
@@ -70,19 +70,7 @@ def transistors(device: str, units, cascode: bool) -> list:
 
 
 def validate(device: str, w: float, l: float, units, cascode: bool = False) -> tuple:
-    if device not in MODELS:
-        raise ValueError(f"a current mirror is drawn from {' or '.join(MODELS)}, not {device}")
-    for key, value in (("w", w), ("l", l)):
-        if isinstance(value, bool) or not isinstance(value, Real):
-            raise ValueError(f"{key} must be a number in um, not {value!r}")
-    problems = devices.size_problems(device, w, l)
-    if problems:
-        raise ValueError("; ".join(problems))
-    for key, value in (("w", w), ("l", l)):
-        if abs(value / GRID - round(value / GRID)) > 1e-6:
-            raise ValueError(f"{key}={value} um is off the {GRID * 1000:g} nm grid")
-    if device.startswith("pfet") and l < PFET_MIN_L_1V0 - devices.LIMIT_TOLERANCE:
-        raise ValueError(f"a pfet mirror on the 1.0 V supply needs L of at least {PFET_MIN_L_1V0:g} um, not {l:g} um")
+    check_transistor("current mirror", MODELS, device, w, l)
 
     units = tuple(units)
     if len(units) < 2:

@@ -1,0 +1,93 @@
+Temperature sensor
+==================
+
+The sensor turns temperature into a bitstream. A PTAT current I_t starves a
+three-stage ring (the TCO), a near-constant current I_s starves a matched ring
+(the DCO) with a switched MiM capacitor on its third stage, and a D flip-flop
+closes a first-order loop between them. The density of ones per DCO cycle
+gives f_t/f_H and, through a one-point trim, the temperature. The sizing notes
+(sections Rings, Phase detector and Leakage) size the rings and the flip-flop.
+Only the bias cell is drawn so far, and this note begins with it.
+
+Bias cell
+---------
+
+ptat_bias makes both currents. The nfet pair M2 (one unit) and M1 (8 units)
+shares a gate, so branch A carries 8 times the current of branch B. The pfet
+diode M3 sits on VDD, and its mirror M4 sits one drop below VDD across the
+triode pfet M5, so the drop across M5 is the difference of the two pfets'
+source-gate voltages, ηV_T ln 8 in weak inversion. That sets
+I_B = ηV_T ln 8 / R5. The gate of M5 is held at VDD - V_SG6 by the pfet diode
+M6, fed by M7, a copy of I_B, so the threshold of M5 cancels against that of
+M6. Every ratio device and every mirror output has a cascode, with gate lines
+vcn and vcp set by the diodes MBN and MBP.
+
+I_s is the threshold-referenced generator that the I_s study chose (sizing
+notes, I_s study): a string of ten diode-connected pfets divides V_SG6, a
+buffer (MI1, MI2, ML1, ML2, MT and the follower MS) holds the top of the second
+triode pfet R7 at the tap, and the current of R7 plus one copy of I_B (MSH)
+feeds the diode MIS. The start-up stack MU pulls the gate line gn up while M3
+carries no current, and turns off once the capacitor CU on su has charged
+through MUC.
+
+=========== ========= ==================================================
+port        direction function
+=========== ========= ==================================================
+VDD         supply    1.0 V (0.9 to 1.2 V)
+VSS         supply    ground and substrate
+gn          output    nfet gate line of I_t, which the rings mirror
+ns          output    nfet gate line of I_s, which the DCO mirrors
+=========== ========= ==================================================
+
+The schematic xschem/ptat_bias.sch is written by ``python3 -m moutra.schematics``
+from the device table, because the stack counts of M5, M6, R7, MBN and MU
+follow the sizing code. The layout is drawn by ``moutra.blocks.ptat_bias`` from
+the same rows. The ratio mirror M2, M1 and M7 with its cascodes is one nfet
+current mirror in a symmetric row, M3 with its outputs MBNS, MSH and MUC is one
+pfet mirror, the long devices are stack primitives, and the single devices
+stand in rows grouped by size and well. M4 and each diode of the string have
+wells of their own, so M3 and M4 sit side by side rather than in common
+centroid. The blocks face a routing channel that carries one met3 track a net.
+The cell is 611.1 x 53.4 um (32645 um2), which leaves little of the 40000 um2
+limit of the whole sensor.
+
+Results
+-------
+
+Each row below runs on the netlist that signoff extracts from the layout, at
+the five corners, from the sign-off run of temp_sensor (``make
+signoff-sensor``, signoff 1.6c, 2026-12-23). Every bench ramps VDD from 0 V
+with no initial condition. The limits are our own, and each is chosen so that
+the bias keeps its share of the sensor's rows.
+
+=================== ================== ========================== ============
+row                 limit              result                     status
+=================== ================== ========================== ============
+bias_current        at most 45 nA      0.42 to 32.9 nA            met
+bias_current_least  at least 10 nA     0.42 nA at ff, 27 C        missed
+ratio_slope         at least 0.15 %/C  -0.51 (ss) to -19.5 (ff)   missed
+ratio_supply        at most 0.3 %      11.6 (fs) to 33.4 % (ff)   missed
+startup             at most 5 %        98.1 % at ff, 27 C         missed
+=================== ================== ========================== ============
+
+bias_current keeps the sensor's 150 nA stretch row within reach. On its
+nanoamp operating point the whole cell draws 19.5 to 32.9 nA, and 23.0 nA at
+tt and 27 C against the bias budget of 25 nA there.
+
+The loop has a second state of tens of picoamps per branch, and the cell falls
+into it at tt, 85 C, at ff, 27 and 85 C, and at fs, 27 and 85 C, where it
+draws 0.42 to 7.0 nA. bias_current alone passes that state, so
+bias_current_least asks for at least 10 nA after the ramp. The startup row
+compares the ramp with an operating point seeded with the tt bias. It catches
+the ramps at tt, 85 C and ff, 27 C, which end on the low state while the
+seeded point finds the nanoamp state, but at ff, 85 C and fs it reads near
+zero because no nanoamp state is left there. The ratio bench follows
+temperature from the settled ramp, so its slope at ff, sf and fs is that of
+the collapse, and even at tt the ratio peaks near 25 C and falls towards
+85 C. At 1.2 V the buffer output cannot fall below the amplifier's tail node,
+so R7 is pulled off its tap and I_t/I_s moves by tens of percent. These
+findings are R8 of the design review. The fix the review calls for in R5, a
+PTAT drop from the nfet pair, changes the loop itself and will be judged by
+the same rows.
+
+The plot of I_t/I_s over temperature at the five corners is not made yet.

@@ -1,0 +1,1 @@
+"""xschem schematics written from the device table."""

@@ -14,7 +14,9 @@ fixed-seed parameter sets of each primitive (`moutra/sweep.py`), whose netlists
 are written by the primitive's own `schematic()` function. Nothing under
 `build/` is committed, except that the device table and the sizing notes are
 also kept as `design/device_table.csv` and `doc/sizing.rst`, so a change of size
-shows up in review. `make ci` fails when they differ from a fresh build, and
+shows up in review. The bias schematic `xschem/ptat_bias.sch` is written from
+the table by `python3 -m moutra.schematics`, because its stack counts follow the
+sizing, and is kept and compared in the same way. `make ci` fails when they differ from a fresh build, and
 `make update-generated` refreshes them.
 
 The sizing code reads its device parameters from `tests/fixtures/device_params.csv`,
@@ -30,11 +32,12 @@ of `signoff/pending`. `.ci/run` installs what CI needs and calls `make ci`.
 | target | what it does |
 |---|---|
 | `make` | device table (`python3 -m moutra.sizing build/sizing`), netlists (xschem) and layouts (Magic, klayout.db) of every cell |
-| `make check-generated` | compares `design/device_table.csv` and `doc/sizing.rst` with the freshly built copies |
+| `make check-generated` | compares `design/device_table.csv`, `doc/sizing.rst` and `xschem/ptat_bias.sch` with the freshly built copies |
 | `make update-generated` | copies the freshly built table and sizing notes over the committed copies |
 | `make test` | pytest |
 | `make check-layout` | the layout check of each primitive (dummies, centroid, unit counts, guard rings) on every layout built |
 | `make signoff-primitives` | `signoff run signoff/primitives.toml` |
+| `make signoff-sensor` | `signoff run signoff/temp_sensor.toml`: DRC, LVS and extraction of the drawn sensor cells and the rows of the bias cell on its extracted netlist |
 | `make characterise` | the size sweep: twenty fixed-seed parameter sets of each primitive, drawn, checked and run through signoff's DRC and LVS, tabulated in `doc/primitive_sweep.rst`; not part of CI |
 | `make pending` | prints the open items |
 | `make ci` | all of the above |
@@ -56,7 +59,7 @@ replaced.
 
 | folder | contents |
 |---|---|
-| `moutra/` | the Python package: devices, geometry, primitives, checks, sizing, and the loop arithmetic (`moutra.loop`) |
+| `moutra/` | the Python package: devices, geometry, primitives, blocks, schematics, checks, sizing, and the loop arithmetic (`moutra.loop`) |
 | `design/` | the committed copy of the generated device table |
 | `xschem/` | schematics and the xschemrc |
 | `benches/` | ngspice testbenches; `benches/probes` holds decks and scripts that try a circuit idea, where ideal elements may stand |

@@ -66,7 +66,9 @@ check-layout: $(LAYOUTS) $(NETLISTS) $(SWEPT_NETLISTS)
 	@status=0; \
 	$(foreach kind,$(PRIMITIVES),for cell in $(CHECKED_$(kind)); do \
 	  $(PYTHON) -m moutra.checks $(kind) build/gds/$$cell.gds --netlist build/netlist/$$cell.spice || status=1; \
-	done;) exit $$status
+	done;) \
+	$(foreach block,$(BLOCKS),$(PYTHON) -m moutra.checks.block $(block) build/gds/$(block).gds || status=1;) \
+	exit $$status
 
 check-generated: $(SIZING) build/schematics/ptat_bias.sch
 	@status=0; for pair in $(GENERATED); do \

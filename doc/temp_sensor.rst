@@ -47,7 +47,10 @@ current mirror in a symmetric row, M3 with its outputs MBNS, MSH and MUC is one
 pfet mirror, the long devices are stack primitives, and the single devices
 stand in rows grouped by size and well. M4 and each diode of the string have
 wells of their own, so M3 and M4 sit side by side rather than in common
-centroid. The blocks face a routing channel that carries one met3 track a net.
+centroid. The blocks face a routing channel that carries one met3 track a net. ``make
+check-layout`` runs the primitive checks on the two mirrors and the five stacks
+inside the cell (``python3 -m moutra.checks.block ptat_bias``), each against a
+netlist that the primitive's own ``schematic()`` writes from the same rows.
 The cell is 611.1 x 53.4 um (32645 um2), which leaves little of the 40000 um2
 limit of the whole sensor.
 

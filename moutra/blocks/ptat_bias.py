@@ -6,6 +6,8 @@ import klayout.db as db
 
 from moutra import devices
 from moutra.geometry import DBU, LABEL_DATATYPE, LAYERS, Cell, box, snap
+from moutra.primitives import current_mirror as mirror_primitive
+from moutra.primitives import stack as stack_primitive
 from moutra.primitives.current_mirror import current_mirror
 from moutra.primitives.stack import stack
 from moutra.primitives.starved_inverter import Row, Transistor
@@ -356,3 +358,26 @@ def _choose_columns(blocks: list, routed: list) -> None:
                 break
         else:
             raise ValueError(f"no room for a column of {access.net} in block {block.name}")
+
+
+# primitive checks of the structures inside the cell
+
+def structures(name: str = CELL, rows=None) -> list:
+    """Each mirror and stack drawn into the cell, as (check kind, sub-cell name, its netlist)."""
+    rows = cell_rows(rows)
+    nets = connections(rows)
+    found = []
+    for mirror, plan in MIRRORS.items():
+        unit = rows[plan["reference"]]
+        units = [unit.units] + [rows[device].units for device in plan["outputs"]]
+        cell = f"{name}_{mirror}"
+        found.append(("current_mirror", cell, mirror_primitive.schematic(cell, unit.model, unit.w, unit.l, units, cascode=bool(plan["cascodes"]))))
+    mirrored = mirror_devices()
+    for device in sorted(nets, key=list(rows).index):
+        row = rows[device]
+        if device in mirrored or row.stack == 1:
+            continue
+        bulk = nets[device][3] if row.model.startswith("pfet") else None
+        cell = f"{name}_{device.lower()}"
+        found.append(("stack", cell, stack_primitive.schematic(cell, row.model, row.w, row.l, row.stack, bulk=bulk, per_row=STACK_PER_ROW)))
+    return found

@@ -93,4 +93,10 @@ findings are R8 of the design review. The fix the review calls for in R5, a
 PTAT drop from the nfet pair, changes the loop itself and will be judged by
 the same rows.
 
+At tt and 27 C the extracted cell is also compared with the sizing code
+(tests/test_bias_extracted.py). I_B is 1.633 nA against 1.492 nA, within the
+20 % the test allows, but d ln(I_t/I_s)/dT is -0.0177 %/C against +0.133 %/C.
+The netlist filled from the connection template gives -0.0193 %/C, so the I_s
+generator rather than the layout is at fault.
+
 The plot of I_t/I_s over temperature at the five corners is not made yet.

@@ -12,12 +12,12 @@ import pytest
 from moutra import spice
 from moutra.sizing import bias, table
 from moutra.spice import END_MARK, SimulationError, within
+from moutra.templates import KIT, TemplateError as NetlistError, fill, instance_name
 
 ROOT = Path(__file__).resolve().parents[1]
 TEMPLATE = ROOT / "tests" / "cases" / "ptat_bias.spice"
 BUILT_TABLE = ROOT / "build" / "sizing" / "device_table.csv"
 LIBRARY = "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"
-KIT = "sky130_fd_pr__"
 PORTS = ("VDD", "VSS", "gn", "ns")
 
 CORNERS = ("tt", "ss", "ff")
@@ -44,10 +44,6 @@ TIMEOUT_S = 300
 WORKERS = 2
 SETTLED = "settled.inc"
 SWEEP_CIRCUIT = "sweep.cir"
-
-
-class NetlistError(ValueError):
-    pass
 
 
 # comparisons
@@ -81,35 +77,6 @@ def supply_change(low: float, high: float) -> float:
 
 # netlist
 
-def instance_name(device: str, row, unit: int, step: int) -> str:
-    name = f"X{device}"
-    if row.units > 1:
-        name += f"_{unit}"
-    if row.stack > 1:
-        name += f"_{step}"
-    return name
-
-
-def expand(device: str, row, nodes: list) -> list:
-    """Kit instances of one table row: units in parallel, each a stack chained from source to drain."""
-    model = KIT + row.model
-    if row.role == "capacitor":
-        if len(nodes) != 2 or row.units != 1 or row.stack != 1:
-            raise NetlistError(f"{device}: a capacitor takes two nodes and one unit")
-        return [f"X{device} {nodes[0]} {nodes[1]} {model} W={row.w:g} L={row.l:g}"]
-    if len(nodes) != 4:
-        raise NetlistError(f"{device}: a transistor takes drain, gate, source and bulk, not {' '.join(nodes)}")
-
-    drain, gate, source, bulk = nodes
-    lines = []
-    for unit in range(1, row.units + 1):
-        chain = [source] + [f"{device}_{unit}_{step}" for step in range(1, row.stack)] + [drain]
-        for step in range(1, row.stack + 1):
-            lines.append(f"{instance_name(device, row, unit, step)} {chain[step]} {gate} {chain[step - 1]} {bulk} "
-                         f"{model} W={row.w:g} L={row.l:g} nf=1")
-    return lines
-
-
 def diode_string(words: list, rows: dict) -> list:
     """Template lines for the numbered rows of a string of diodes in their own wells, the tap t1 below the first."""
     prefix = words[0][1:-1]
@@ -125,44 +92,7 @@ def diode_string(words: list, rows: dict) -> list:
 
 def cell_netlist(template: str, rows: dict) -> tuple:
     """The cell with every template line filled from its table row, and the cell's own nodes."""
-    lines = template.splitlines()
-    if not lines:
-        raise NetlistError("the template is empty")
-    body = [line.split() for line in lines[1:] if line.strip() and not line.lstrip().startswith("*")]
-    if not body or body[0][0].lower() != ".subckt" or body[0][1:] != [bias.CELL, *PORTS]:
-        raise NetlistError(f"the template must open with .subckt {bias.CELL} {' '.join(PORTS)}")
-    if body[-1][0].lower() != ".ends":
-        raise NetlistError("the template must close with .ends")
-
-    entries = []
-    for words in body[1:-1]:
-        if not words[0].upper().startswith("X"):
-            raise NetlistError(f"{words[0]}: only kit devices may stand in the cell")
-        entries += diode_string(words, rows) if words[0].endswith("*") else [words]
-
-    text = [f"* {lines[0]}", f".subckt {bias.CELL} {' '.join(PORTS)}"]
-    used = []
-    for words in entries:
-        device = words[0][1:]
-        if device not in rows:
-            raise NetlistError(f"{device}: no {bias.CELL} row of that name in the device table")
-        if device in used:
-            raise NetlistError(f"{device}: appears twice in the template")
-        used.append(device)
-        text += expand(device, rows[device], words[1:])
-    missing = sorted(set(rows) - set(used))
-    if missing:
-        raise NetlistError(f"the template has no line for {', '.join(missing)}")
-    text.append(f".ends {bias.CELL}")
-
-    nodes = []
-    for line in text[2:-1]:
-        for node in line.split()[1:]:
-            if node.startswith(KIT):
-                break
-            if node not in PORTS and node not in nodes:
-                nodes.append(node)
-    return "\n".join(text) + "\n", nodes
+    return fill(template, rows, bias.CELL, PORTS, expand_line=diode_string)
 
 
 def bias_probe(rows: dict) -> list:

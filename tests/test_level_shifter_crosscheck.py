@@ -11,10 +11,11 @@ import pytest
 from moutra import spice
 from moutra.sizing import level_shifter
 from moutra.spice import END_MARK, SimulationError, read_figures, within
+from moutra.templates import KIT, TemplateError as NetlistError, fill
 
 ROOT = Path(__file__).resolve().parents[1]
 TEMPLATE = ROOT / "tests" / "cases" / "level_shifter_cell.sp"
-KIT = "sky130_fd_pr__"
+
 PORTS = ("VDDL", "VDDH", "VSS", "IN", "OUT")
 
 CORNER = "ff"
@@ -38,51 +39,12 @@ LONG_PULLDOWN = (0.42, 20.0)
 GMIN_S = 1e-15
 
 
-class NetlistError(ValueError):
-    pass
-
-
 
 # netlist
 
-def expand(device: str, row, nodes: list) -> list:
-    if len(nodes) != 4:
-        raise NetlistError(f"{device}: a transistor takes drain, gate, source and bulk, not {' '.join(nodes)}")
-    drain, gate, source, bulk = nodes
-    lines = []
-    for unit in range(1, row.units + 1):
-        chain = [source] + [f"{device}_{unit}_{step}" for step in range(1, row.stack)] + [drain]
-        for step in range(1, row.stack + 1):
-            lines.append(f"X{device}_{unit}_{step} {chain[step]} {gate} {chain[step - 1]} {bulk} "
-                         f"{KIT}{row.model} W={row.w:g} L={row.l:g} nf=1")
-    return lines
-
-
 def cell_netlist(template: str, rows: dict, name: str = level_shifter.CELL) -> str:
-    lines = template.splitlines()
-    body = [line.split() for line in lines[1:] if line.strip() and not line.lstrip().startswith("*")]
-    if not body or body[0][0].lower() != ".subckt" or body[0][1:] != [level_shifter.CELL, *PORTS]:
-        raise NetlistError(f"the template must open with .subckt {level_shifter.CELL} {' '.join(PORTS)}")
-    if body[-1][0].lower() != ".ends":
-        raise NetlistError("the template must close with .ends")
-
-    text = [f"* {lines[0]}", f".subckt {name} {' '.join(PORTS)}"]
-    used = []
-    for words in body[1:-1]:
-        if not words[0].upper().startswith("X"):
-            raise NetlistError(f"{words[0]}: only kit devices may stand in the cell")
-        device = words[0][1:]
-        if device not in rows:
-            raise NetlistError(f"{device}: no {level_shifter.CELL} row of that name")
-        if device in used:
-            raise NetlistError(f"{device}: appears twice in the template")
-        used.append(device)
-        text += expand(device, rows[device], words[1:])
-    missing = sorted(set(rows) - set(used))
-    if missing:
-        raise NetlistError(f"the template has no line for {', '.join(missing)}")
-    text.append(f".ends {name}")
-    return "\n".join(text) + "\n"
+    text, _ = fill(template, rows, level_shifter.CELL, PORTS)
+    return text.replace(f".subckt {level_shifter.CELL} ", f".subckt {name} ", 1).replace(f".ends {level_shifter.CELL}", f".ends {name}")
 
 
 def library() -> str:
@@ -287,8 +249,8 @@ def test_cell_uses_kit_devices_only(rows):
 
 def test_series_pfet_sits_below_the_pull_up(rows):
     lines = {line.split()[0]: line.split() for line in cell_netlist(TEMPLATE.read_text(), rows).splitlines()[2:-1]}
-    assert lines["XMP1_1_1"][1:5] == ["a1", "OUT", "VDDH", "VDDH"]
-    assert lines["XMS1_1_1"][1:5] == ["x", "IN", "a1", "VDDH"]
+    assert lines["XMP1"][1:5] == ["a1", "OUT", "VDDH", "VDDH"]
+    assert lines["XMS1"][1:5] == ["x", "IN", "a1", "VDDH"]
 
 
 @pytest.mark.parametrize("edit, message", [

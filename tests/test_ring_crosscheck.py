@@ -9,11 +9,11 @@ import pytest
 from moutra import spice
 from moutra.sizing import bias, rings
 from moutra.spice import END_MARK, SimulationError, read_figures, within
+from moutra.templates import KIT, TemplateError as NetlistError, fill
 
 ROOT = Path(__file__).resolve().parents[1]
 TEMPLATE = ROOT / "tests" / "cases" / "ring_dco.spice"
 LIBRARY = "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"
-KIT = "sky130_fd_pr__"
 PORTS = ["VDD", "VSS", "ns"] + [f"en{bit}" for bit in range(rings.BITS)] + [f"enb{bit}" for bit in range(rings.BITS)] + ["n1", "n3", "out"]
 
 TEMP_C = 27.0
@@ -27,52 +27,12 @@ FIGURES = ("f_high", "f_low")
 DRIVERS = re.compile(r"M(D[PN]\d[AB]|E[PN]\d)")
 
 
-class NetlistError(ValueError):
-    pass
-
-
 
 # netlist
 
-def expand(device: str, row, nodes: list) -> list:
-    """Kit instances of one row, its units in parallel."""
-    model = KIT + row.model
-    count = 2 if row.role == "capacitor" else 4
-    if len(nodes) != count:
-        raise NetlistError(f"{device}: {row.model} takes {count} nodes, not {' '.join(nodes)}")
-    if row.stack != 1:
-        raise NetlistError(f"{device}: stacks are not used in the rings")
-    size = f"W={row.w:g} L={row.l:g}" + ("" if row.role == "capacitor" else " nf=1")
-    return [f"X{device}" + (f"_{unit}" if row.units > 1 else "") + f" {' '.join(nodes)} {model} {size}"
-            for unit in range(1, row.units + 1)]
-
-
 def cell_netlist(template: str, rows: dict) -> str:
-    lines = template.splitlines()
-    if not lines:
-        raise NetlistError("the template is empty")
-    body = [line.split() for line in lines[1:] if line.strip() and not line.lstrip().startswith("*")]
-    if not body or body[0][0].lower() != ".subckt" or body[0][1:] != [rings.DCO, *PORTS]:
-        raise NetlistError(f"the template must open with .subckt {rings.DCO} {' '.join(PORTS)}")
-    if body[-1][0].lower() != ".ends":
-        raise NetlistError("the template must close with .ends")
-
-    text, used = [f"* {lines[0]}", f".subckt {rings.DCO} {' '.join(PORTS)}"], []
-    for words in body[1:-1]:
-        if not words[0].upper().startswith("X"):
-            raise NetlistError(f"{words[0]}: only kit devices may stand in the cell")
-        device = words[0][1:]
-        if device not in rows:
-            raise NetlistError(f"{device}: no {rings.DCO} row of that name in the device table")
-        if device in used:
-            raise NetlistError(f"{device}: appears twice in the template")
-        used.append(device)
-        text += expand(device, rows[device], words[1:])
-    left = sorted(name for name in set(rows) - set(used) if not DRIVERS.fullmatch(name))
-    if left:
-        raise NetlistError(f"the template has no line for {', '.join(left)}")
-    text.append(f".ends {rings.DCO}")
-    return "\n".join(text) + "\n"
+    text, _ = fill(template, rows, rings.DCO, PORTS, optional=DRIVERS.fullmatch)
+    return text
 
 
 def bench_deck(rows: dict, reference_a: float, cm: int, expected: dict) -> str:
@@ -219,7 +179,7 @@ def test_reader_refuses_a_frequency_that_is_not_positive(text):
     (lambda text: text.replace("XCL3 n3 VSS", "XCL3 n3 VSS\nXNOKIT a b"), "NOKIT: no dco_ring row"),
     (lambda text: text.replace("XCL3 n3 VSS", "XCL3 n3 VSS\nXCL3 n3 VSS"), "CL3: appears twice"),
     (lambda text: text.replace("XCL3 n3 VSS", "XCL3 n3 VSS\nCLOAD n3 VSS 5f"), "only kit devices"),
-    (lambda text: text.replace("XMNR vbp ns VSS VSS", "XMNR vbp ns VSS"), "takes 4 nodes"),
+    (lambda text: text.replace("XMNR vbp ns VSS VSS", "XMNR vbp ns VSS"), "takes drain, gate, source and bulk"),
     (lambda text: text.replace(" n1 n3 out\n", " n1 n3\n", 1), "must open with"),
     (lambda text: text.replace(".ends dco_ring", ""), "must close with"),
 ])

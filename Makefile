@@ -36,7 +36,7 @@ LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
 .DELETE_ON_ERROR:
 
-.PHONY: all sizing netlists layouts check-layout check-generated update-generated test signoff-primitives signoff-sensor characterise pending ci clean
+.PHONY: all sizing netlists layouts check-layout check-generated update-generated test signoff-primitives signoff-sensor characterise bias-plot pending ci clean
 
 all: sizing netlists layouts
 
@@ -94,6 +94,10 @@ signoff-sensor: all
 # twenty parameter sets a primitive, outside CI; the table is committed
 characterise: build/sizing/device_table.csv
 	$(PYTHON) -m moutra.characterise --table build/sizing/device_table.csv build/characterise doc/primitive_sweep.rst --seeds $(CHARACTERISE_SEEDS)
+
+# I_t/I_s of the extracted bias over temperature at the five corners, outside CI; the plot is committed
+bias-plot: layouts
+	SIGNOFF=$(SIGNOFF) $(PYTHON) -m moutra.bias_curve doc/bias_ratio.png doc/bias_ratio.csv
 
 pending:
 	@echo "Open items (signoff/pending):"

@@ -149,7 +149,7 @@ The figures of D1 to D15 come from hand analysis and single-device ngspice runs 
      - open: ring benches not built
    * - R8
      - blocking
-     - On the extracted ptat_bias the loop holds a second, low-current state (0.4 to 7 nA of supply current against about 23 nA). The VDD ramp ends there at tt, 85 C and ff, 27 C, although an operating point seeded with the tt bias finds the nanoamp state. At ff, 85 C and fs, 27 and 85 C the seeded operating point lands on the low state too, so the startup figure reads near zero there. Because the ratio bench follows temperature from the settled ramp, the least slope of I_t/I_s reads -0.5 %/C at ss and -19.5 %/C at ff. At 1.2 V the buffer output cannot fall below the amplifier's tail node, so I_t/I_s moves by 11.6 to 33.4 % from 0.9 to 1.2 V.
+     - On the extracted ptat_bias the loop holds a second, low-current state (0.4 to 7 nA of supply current against about 23 nA). The VDD ramp ends there at tt, 85 C and ff, 27 C, although an operating point seeded with the tt bias finds the nanoamp state. At ff, 85 C and fs, 27 and 85 C the seeded operating point lands on the low state too, so the startup figure reads near zero there. Because the ratio bench follows temperature from the settled ramp, the least slope of I_t/I_s reads -0.5 %/C at ss and -19.5 %/C at ff, where the loop drops to the low state between 45 and 50 C. At sf I_s collapses below -15 C while I_t holds (make bias-plot). At 1.2 V the buffer output cannot fall below the amplifier's tail node, so I_t/I_s moves by 11.6 to 33.4 % from 0.9 to 1.2 V.
      - None yet. The row bias_current_least (at least 10 nA after the ramp) is added so that the low state fails a row of its own, since bias_current alone passes it. ``python3 benches/probes/startup_probe.py`` tries start-up variants. The fix of R5 changes the loop itself and should be judged against these rows.
      - Sign-off run of temp_sensor (signoff 1.6c, 2026-12-23): rows bias_current, bias_current_least, ratio_slope, ratio_supply and startup on the extracted ptat_bias at the five corners. tests/test_bias_extracted.py compares the extracted cell with the sizing at tt, 27 C: I_B 1.633 nA against 1.492 nA, and a slope of -0.0177 %/C against +0.133 %/C (a listed miss).
      - open

@@ -39,6 +39,7 @@ of `signoff/pending`. `.ci/run` installs what CI needs and calls `make ci`.
 | `make signoff-primitives` | `signoff run signoff/primitives.toml` |
 | `make signoff-sensor` | `signoff run signoff/temp_sensor.toml`: DRC, LVS and extraction of the drawn sensor cells and the rows of the bias cell on its extracted netlist |
 | `make characterise` | the size sweep: twenty fixed-seed parameter sets of each primitive, drawn, checked and run through signoff's DRC and LVS, tabulated in `doc/primitive_sweep.rst`; not part of CI |
+| `make bias-plot` | I_t/I_s of the extracted bias cell over temperature at the five corners, written to `doc/bias_ratio.png` and `doc/bias_ratio.csv`; not part of CI |
 | `make pending` | prints the open items |
 | `make ci` | all of the above |
 

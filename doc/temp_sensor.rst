@@ -47,7 +47,9 @@ current mirror in a symmetric row, M3 with its outputs MBNS, MSH and MUC is one
 pfet mirror, the long devices are stack primitives, and the single devices
 stand in rows grouped by size and well. M4 and each diode of the string have
 wells of their own, so M3 and M4 sit side by side rather than in common
-centroid. The blocks face a routing channel that carries one met3 track a net. ``make
+centroid. The ratio row is not an exact common centroid either: M7 shares it,
+so its order is four units of M1, M7, M2 and four units of M1, and M2 sits half
+a unit pitch from the centroid of M1. The blocks face a routing channel that carries one met3 track a net. ``make
 check-layout`` runs the primitive checks on the two mirrors and the five stacks
 inside the cell (``python3 -m moutra.checks.block ptat_bias``), each against a
 netlist that the primitive's own ``schematic()`` writes from the same rows.

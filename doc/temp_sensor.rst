@@ -75,9 +75,17 @@ ratio_supply        at most 0.3 %      11.6 (fs) to 33.4 % (ff)   missed
 startup             at most 5 %        98.1 % at ff, 27 C         missed
 =================== ================== ========================== ============
 
-bias_current keeps the sensor's 150 nA stretch row within reach. On its
-nanoamp operating point the whole cell draws 19.5 to 32.9 nA, and 23.0 nA at
-tt and 27 C against the bias budget of 25 nA there.
+The limits come from the sensor's own rows. bias_current (45 nA) keeps the
+stretch row of 150 nA for the whole sensor within reach with the rings and the
+flip-flop at their budgets. bias_current_least (10 nA) holds the cell off its
+low-current state, which draws a few nanoamps at most. ratio_slope (0.15 %/C)
+is the slope the I_s study asked of every generator (sizing notes, I_s
+study), because the resolution step and the trimmed error both grow as the
+slope falls. ratio_supply (0.3 %) is the bias's share of the 3 C supply-shift
+row. startup (5 %) asks that the VDD ramp lands on the same point as the
+operating point of the same netlist, so a second state or a slow node shows
+as a miss. On its nanoamp operating point the whole cell draws 19.5 to
+32.9 nA, and 23.0 nA at tt and 27 C against the bias budget of 25 nA there.
 
 The loop has a second state of tens of picoamps per branch, and the cell falls
 into it at tt, 85 C, at ff, 27 and 85 C, and at fs, 27 and 85 C, where it

@@ -81,8 +81,9 @@ flip-flop at their budgets. bias_current_least (10 nA) holds the cell off its
 low-current state, which draws a few nanoamps at most. ratio_slope (0.15 %/C)
 is the slope the I_s study asked of every generator (sizing notes, I_s
 study), because the resolution step and the trimmed error both grow as the
-slope falls. ratio_supply (0.3 %) is the bias's share of the 3 C supply-shift
-row. startup (5 %) asks that the VDD ramp lands on the same point as the
+slope falls. ratio_supply (0.3 %) is the budget that the Architecture
+(section PTAT bias) sets for the change of I_t/I_s from 0.9 to 1.2 V, so that
+the reading stays well inside the 3 C supply-shift row. startup (5 %) asks that the VDD ramp lands on the same point as the
 operating point of the same netlist, so a second state or a slow node shows
 as a miss. On its nanoamp operating point the whole cell draws 19.5 to
 32.9 nA, and 23.0 nA at tt and 27 C against the bias budget of 25 nA there.

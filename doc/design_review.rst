@@ -116,7 +116,7 @@ The figures of D1 to D15 come from hand analysis and single-device ngspice runs 
      - The composite-MOS divider of D6 (two series pfets with a common gate in weak inversion) does not give a fraction of V_GS. With S2/S1 = 4 (pfet_01v8_lvt, W = 1 um, L = 4 um, tt) and 5 nA in the gate-line diode, V_SG falls from 489 to 235 mV from -40 to 85 C while the tap rises from 61 to 71 mV. A 25-fold change of gate-line current moves V_SG by 154 to 188 mV and the tap by only 11 to 17 mV. The tap follows temperature and not V_GS, so the CTAT term of I_s would follow I_t. The run does not bear out the exact figure V_T ln(1 + S2/S1), however. The tap sits at 1.4 to 1.9 times V_T ln 5 (32 to 50 mV) and rises 16% over the range against 54% for a true PTAT voltage.
      - V_GS is divided by a string of equal diode-connected pfets, each in its own well. The string carries only picoamps at about 60 mV a device, so the tap is buffered to drive the resistor. A schematic-level temperature sweep of I_t/I_s runs before the bias layout.
      - ``ngspice -b benches/probes/review_case2.sp``. ptat_bias schematic sweep of I_t/I_s from -40 to 85 C. Transfer bench.
-     - open: the study of three candidates ran at transistor level (sizing notes, I_s study); none meets the four figures, the best process shape is 15.8 C against 1 C, and the cause is the loop itself (R5); the ratio_slope row on the extracted ptat_bias reads -0.5 to -19.5 %/C over the five corners (R8)
+     - open: the study of three candidates ran at transistor level (sizing notes, I_s study); none meets the four figures, the best process shape is 15.8 C against 1 C, and the cause is the loop itself (R5); the ratio_slope row on the extracted ptat_bias reads -0.5 to -12.1 %/C over the five corners (R8)
    * - R3
      - serious
      - BO is launched by the rising DCO edge, which is also exported as CLK, the count strobe, and no sampling edge is specified, so a baseband designer will likely use the rising one. BO and CLK pass through separate level shifters, which fall quickly through the pull-down and rise slowly through the long pfet. With 100 ns rise, 20 ns fall and 30 ns from clock to BO, the strobe arrives at 100 ns, a new 1 at 130 ns and a new 0 at 50 ns. For the stream 1010 at mu = 0.5 every strobe then reads 0. Nothing is simulated, because the level shifter is not built yet.
@@ -149,7 +149,7 @@ The figures of D1 to D15 come from hand analysis and single-device ngspice runs 
      - open: ring benches not built
    * - R8
      - blocking
-     - On the extracted ptat_bias the loop holds a second, low-current state (0.4 to 7 nA of supply current against about 23 nA). The VDD ramp ends there at tt, 85 C and ff, 27 C, although an operating point seeded with the tt bias finds the nanoamp state. At ff, 85 C and fs, 27 and 85 C the seeded operating point lands on the low state too, so the startup figure reads near zero there. Because the ratio bench follows temperature from the settled ramp, the least slope of I_t/I_s reads -0.5 %/C at ss and -19.5 %/C at ff, where the loop drops to the low state between 45 and 50 C. At sf I_s collapses below -15 C while I_t holds (make bias-plot). At 1.2 V the buffer output cannot fall below the amplifier's tail node, so I_t/I_s moves by 11.6 to 33.4 % from 0.9 to 1.2 V.
+     - On the extracted ptat_bias the loop holds a second, low-current state (0.4 to 7 nA of supply current against about 23 nA). The VDD ramp ends there at tt, 85 C and ff, 27 C, although an operating point seeded with the tt bias finds the nanoamp state. At ff, 85 C and fs, 27 and 85 C the seeded operating point lands on the low state too, so the startup figure reads near zero there. Because the ratio bench follows temperature from the settled ramp, the least slope of I_t/I_s reads -0.5 %/C at ss, -8.5 %/C at ff, where the loop drops to the low state between 45 and 50 C, and -12.1 %/C at fs. At sf I_s collapses below -15 C while I_t holds (make bias-plot). At 1.2 V the buffer output cannot fall below the amplifier's tail node, so I_t/I_s moves by 11.6 to 33.4 % from 0.9 to 1.2 V.
      - None yet. The row bias_current_least (at least 10 nA after the ramp) is added so that the low state fails a row of its own, since bias_current alone passes it. ``python3 benches/probes/startup_probe.py`` tries start-up variants. The fix of R5 changes the loop itself and should be judged against these rows.
-     - Sign-off run of temp_sensor (signoff 1.6c, 2026-12-23): rows bias_current, bias_current_least, ratio_slope, ratio_supply and startup on the extracted ptat_bias at the five corners. tests/test_bias_extracted.py compares the extracted cell with the sizing at tt, 27 C: I_B 1.633 nA against 1.492 nA, and a slope of -0.0177 %/C against +0.133 %/C (a listed miss).
+     - Sign-off run of temp_sensor (signoff 1.6c, 2026-12-23): rows bias_current, bias_current_least, ratio_slope, ratio_supply and startup on the extracted ptat_bias at the five corners. tests/test_bias_extracted.py compares the extracted cell with the sizing at tt, 27 C: I_B 1.633 nA against 1.492 nA, and a slope of -0.0176 %/C against +0.133 %/C (a listed miss).
      - open

@@ -42,19 +42,21 @@ ns          output    nfet gate line of I_s, which the DCO mirrors
 The schematic xschem/ptat_bias.sch is written by ``python3 -m moutra.schematics``
 from the device table, because the stack counts of M5, M6, R7, MBN and MU
 follow the sizing code. The layout is drawn by ``moutra.blocks.ptat_bias`` from
-the same rows. The ratio mirror M2, M1 and M7 with its cascodes is one nfet
-current mirror in a symmetric row, M3 with its outputs MBNS, MSH and MUC is one
-pfet mirror, the long devices are stack primitives, and the single devices
-stand in rows grouped by size and well. M4 and each diode of the string have
-wells of their own, so M3 and M4 sit side by side rather than in common
-centroid. The ratio row is not an exact common centroid either: M7 shares it,
-so its order is four units of M1, M7, M2 and four units of M1, and M2 sits half
-a unit pitch from the centroid of M1. The blocks face a routing channel that carries one met3 track a net. ``make
-check-layout`` runs the primitive checks on the two mirrors and the five stacks
-inside the cell (``python3 -m moutra.checks.block ptat_bias``), each against a
-netlist that the primitive's own ``schematic()`` writes from the same rows.
-The cell is 611.1 x 53.4 um (32645 um2), which leaves little of the 40000 um2
-limit of the whole sensor.
+the same rows. The ratio pair M1 and M2 is a matched pair in common centroid
+(``DAAAABAAAAD``, M2 in the middle of the eight units of M1). The cascodes MC1
+and MC2, the copy M7 and its cascode MC7 stand in one row of single devices,
+so M7 is not laid out to match M2. M3 with its outputs MBNS, MSH and MUC is one
+pfet current mirror, the long devices are stack primitives, and the other
+single devices stand in rows grouped by size and well. M4 and each diode of the
+string have wells of their own, so M3 and M4 sit side by side rather than in
+common centroid. The blocks face a routing channel that carries one met3 track
+a net. ``make check-layout`` runs the primitive checks on the ratio pair, the
+pfet mirror and the five stacks inside the cell (``python3 -m
+moutra.checks.block ptat_bias``). The mirror and stack checks compare the
+layout with a netlist that the primitive's own ``schematic()`` writes from the
+same rows, and the pair check looks at dummies and the centroid only. The cell
+is 602.7 x 55.1 um (33187 um2), which leaves little of the 40000 um2 limit of
+the whole sensor.
 
 Results
 -------
@@ -70,7 +72,7 @@ row                 limit              result                     status
 =================== ================== ========================== ============
 bias_current        at most 45 nA      0.42 to 32.9 nA            met
 bias_current_least  at least 10 nA     0.42 nA at ff, 27 C        missed
-ratio_slope         at least 0.15 %/C  -0.51 (ss) to -19.5 (ff)   missed
+ratio_slope         at least 0.15 %/C  -0.51 (ss) to -12.1 (fs)   missed
 ratio_supply        at most 0.3 %      11.6 (fs) to 33.4 % (ff)   missed
 startup             at most 5 %        98.1 % at ff, 27 C         missed
 =================== ================== ========================== ============
@@ -106,7 +108,7 @@ the same rows.
 
 At tt and 27 C the extracted cell is also compared with the sizing code
 (tests/test_bias_extracted.py). I_B is 1.633 nA against 1.492 nA, within the
-20 % the test allows, but d ln(I_t/I_s)/dT is -0.0177 %/C against +0.133 %/C.
+20 % the test allows, but d ln(I_t/I_s)/dT is -0.0176 %/C against +0.133 %/C.
 The netlist filled from the connection template gives -0.0193 %/C, so the I_s
 generator rather than the layout is at fault.
 

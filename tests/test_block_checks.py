@@ -28,7 +28,7 @@ def test_every_structure_passes(drawn):
     results = check_block("ptat_bias", drawn)
     assert [cell for cell, _ in results] == [cell for _, cell, _ in structures()]
     assert all(findings == [] for _, findings in results)
-    assert {kind for kind, _, _ in structures()} == {"current_mirror", "stack"}
+    assert {kind for kind, _, _ in structures()} == {"matched_pair", "current_mirror", "stack"}
 
 
 def test_missing_structure_fails(drawn, tmp_path):
@@ -37,27 +37,52 @@ def test_missing_structure_fails(drawn, tmp_path):
     assert found["ptat_bias_m5"] and all(not findings for cell, findings in found.items() if cell != "ptat_bias_m5")
 
 
-def test_dummy_deleted_inside_a_stack_fails(drawn, tmp_path):
-    # the stack cell is written alone, its right-end dummy of row 1 deleted, and read back into the block
-    single = tmp_path / "m6.gds"
+def without_sub_cell_device(gds, cell: str, slot: int, folder):
+    """A copy of the block in which one sub-cell, written alone, loses the device at one place of its first row."""
+    single = folder / f"{cell}.gds"
     layout = db.Layout()
-    layout.read(str(drawn))
-    m6 = layout.cell("ptat_bias_m6")
+    layout.read(str(gds))
+    sub_cell = layout.cell(cell)
     alone = db.Layout()
     alone.dbu = layout.dbu
-    target = alone.create_cell("ptat_bias_m6")
-    target.copy_tree(m6)
+    alone.create_cell(cell).copy_tree(sub_cell)
     alone.write(str(single))
-    edited = without_device(single, 0, -1, tmp_path / "m6_edited.gds")
+    edited = without_device(single, 0, slot, folder / f"{cell}_edited.gds")
 
     patch = db.Layout()
     patch.read(str(edited))
-    m6.clear()
-    m6.copy_tree(patch.cell("ptat_bias_m6"))
-    copy = tmp_path / "ptat_bias.gds"
+    sub_cell.clear()
+    sub_cell.copy_tree(patch.cell(cell))
+    copy = folder / "ptat_bias.gds"
     layout.write(str(copy))
+    return copy
+
+
+def test_dummy_deleted_inside_a_stack_fails(drawn, tmp_path):
+    copy = without_sub_cell_device(drawn, "ptat_bias_m6", -1, tmp_path)
     found = dict(check_block("ptat_bias", copy))
     assert any("no dummy" in finding for finding in found["ptat_bias_m6"])
+
+
+@pytest.mark.parametrize("slot, side", [(0, "left"), (-1, "right")])
+def test_dummy_deleted_inside_the_ratio_pair_fails(drawn, tmp_path, slot, side):
+    copy = without_sub_cell_device(drawn, "ptat_bias_ratio", slot, tmp_path)
+    found = dict(check_block("ptat_bias", copy))
+    assert found["ptat_bias_ratio"] == [f"no dummy at the {side} end of row 1"]
+    assert all(not findings for cell, findings in found.items() if cell != "ptat_bias_ratio")
+
+
+def test_off_centre_ratio_pair_fails(drawn, tmp_path):
+    # the M1 unit next to M2 is deleted, so M1's centroid moves off M2
+    copy = without_sub_cell_device(drawn, "ptat_bias_ratio", 4, tmp_path)
+    found = dict(check_block("ptat_bias", copy))
+    assert any("centroids of A and B differ" in finding for finding in found["ptat_bias_ratio"])
+
+
+def test_missing_ratio_pair_fails(drawn, tmp_path):
+    copy = sub_cell_copy(drawn, "ptat_bias_ratio", tmp_path / "ptat_bias.gds")
+    found = dict(check_block("ptat_bias", copy))
+    assert found["ptat_bias_ratio"] == [f"{copy}: no cell named ptat_bias_ratio"]
 
 
 def test_unknown_block_fails(drawn):

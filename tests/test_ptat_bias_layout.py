@@ -8,6 +8,7 @@ from moutra.blocks.ptat_bias import (
     CAPACITORS,
     CONNECTIONS,
     PORTS,
+    RATIO_ROW,
     SEPARATION,
     Access,
     Block,
@@ -16,13 +17,14 @@ from moutra.blocks.ptat_bias import (
     diode_string,
     ptat_bias,
 )
+from moutra.checks.centroid import check_centroid
 from moutra.checks.dummies import check_dummies
 from moutra.checks.extract import LABEL_DATATYPE, LAYERS, extract
 from moutra.checks.guard_ring import check_guard_ring
 from moutra.sizing import bias, table
 
 TEMPLATE = Path(__file__).resolve().parent / "cases" / "ptat_bias.spice"
-SIGNALS = {"D", "G", "S", "IREF", "OUT", "VC"}
+SIGNALS = {"D", "G", "S", "IREF", "OUT", "VC", "DA", "DB"}
 
 
 @pytest.fixture(scope="module")
@@ -93,7 +95,22 @@ def test_every_block_row_ends_in_dummies(drawn):
         if devices:
             assert (instance.cell.name, check_dummies(devices, SIGNALS)) == (instance.cell.name, [])
             checked += 1
-    assert checked == 21
+    assert checked == 22
+
+
+def test_ratio_pair_shares_one_centroid(drawn):
+    pair = drawn.cell("ptat_bias_ratio")
+    devices, findings = extract(drawn, pair)
+    assert findings == []
+    active = [device for device in devices if len({device.gate, device.source, device.drain}) > 1]
+    assert sorted(device.drain for device in active) == ["DA"] * 8 + ["DB"]
+    assert check_centroid(devices, "DA", "DB") == []
+
+
+def test_ratio_row_holds_the_cascodes_and_m7(drawn):
+    devices, _ = extract(drawn, drawn.cell("ptat_bias_ratio_row"))
+    active = [device for device in devices if len({device.gate, device.source, device.drain}) > 1]
+    assert len(active) == sum(cell_rows()[device].units for device in RATIO_ROW)
 
 
 # columns
@@ -132,11 +149,14 @@ def rows_with(change) -> list:
         (lambda rows: [row for row in rows if row.device != "MUC"], "lacks MUC"),
         (lambda rows: [row for row in rows if row.device != "CU"], "lacks CU"),
         (lambda rows: rows + [replace(rows[0], device="MX")], "unknown rows MX"),
-        (lambda rows: [replace(row, l=2.0) if row.device == "MC1" else row for row in rows], "share one unstacked unit"),
+        (lambda rows: [replace(row, l=2.0) if row.device == "M2" else row for row in rows], "share one unstacked unit to form the ratio pair"),
+        (lambda rows: [replace(row, stack=2) if row.device == "M1" else row for row in rows], "share one unstacked unit to form the ratio pair"),
+        (lambda rows: [replace(row, stack=2) if row.device == "MC7" else row for row in rows], "unstacked devices only"),
+        (lambda rows: [replace(row, l=2.0) if row.device == "M3" else row for row in rows], "share one unstacked unit to form pmirror"),
         (lambda rows: [replace(row, units=2) if row.device == "M5" else row for row in rows], "drawn as one unit"),
         (lambda rows: [], "no ptat_bias rows"),
     ],
-    ids=["diode_gap", "missing_row", "missing_capacitor", "unknown_row", "mirror_unit", "stack_units", "empty"],
+    ids=["diode_gap", "missing_row", "missing_capacitor", "unknown_row", "pair_unit", "pair_stack", "ratio_row_stack", "mirror_unit", "stack_units", "empty"],
 )
 def test_table_errors(change, reason, device_cache):
     with pytest.raises(table.TableError, match=reason):
@@ -146,4 +166,21 @@ def test_table_errors(change, reason, device_cache):
 def test_mirror_with_a_stray_source_is_refused(monkeypatch, device_cache):
     monkeypatch.setitem(CONNECTIONS, "MSH", ("ns", "pg", "x", "VDD"))
     with pytest.raises(ValueError, match="do not form a current mirror"):
+        ptat_bias(cache=device_cache)
+
+
+@pytest.mark.parametrize(
+    "device, nets",
+    [("M2", ("a2", "gn", "x", "VSS")), ("M1", ("a1", "pg", "VSS", "VSS"))],
+    ids=["stray_source", "other_gate"],
+)
+def test_pair_with_stray_wiring_is_refused(monkeypatch, device_cache, device, nets):
+    monkeypatch.setitem(CONNECTIONS, device, nets)
+    with pytest.raises(ValueError, match="to form the ratio pair"):
+        ptat_bias(cache=device_cache)
+
+
+def test_ratio_row_with_two_bulks_is_refused(monkeypatch, device_cache):
+    monkeypatch.setitem(CONNECTIONS, "MC7", ("gc", "vcn", "c7", "x"))
+    with pytest.raises(ValueError, match="must share one bulk"):
         ptat_bias(cache=device_cache)

@@ -7,8 +7,10 @@ import klayout.db as db
 from moutra import devices
 from moutra.geometry import DBU, LABEL_DATATYPE, LAYERS, Cell, box, snap
 from moutra.primitives import current_mirror as mirror_primitive
+from moutra.primitives import matched_pair as pair_primitive
 from moutra.primitives import stack as stack_primitive
 from moutra.primitives.current_mirror import current_mirror
+from moutra.primitives.matched_pair import matched_pair
 from moutra.primitives.stack import stack
 from moutra.primitives.starved_inverter import Row, Transistor
 from moutra.schematics import ptat_bias as drawing
@@ -24,12 +26,17 @@ CAPACITORS = {device: tuple(nets) for device, *nets in _MEMBERS if len(nets) == 
 DIODE_PREFIX = drawing.STRING_PREFIX
 DIODE_TOP, DIODE_BOTTOM, DIODE_TAP = drawing.STRING_TOP, drawing.STRING_BOTTOM, drawing.STRING_TAP
 
-# Mirrors drawn by current_mirror: the reference, its outputs and each device's cascode.
-# M1 and M7 share the row of M2, so the ratio K and the copy of I_B into M6 match.
+# Mirrors drawn by current_mirror: the reference, its outputs and each device's cascode
 MIRRORS = {
-    "nmirror": {"reference": "M2", "outputs": ("M1", "M7"), "cascodes": {"M2": "MC2", "M1": "MC1", "M7": "MC7"}},
     "pmirror": {"reference": "M3", "outputs": ("MBNS", "MSH", "MUC"), "cascodes": {}},
 }
+
+# The ratio pair M1:M2 is a matched_pair in common centroid (DA is M1, DB is M2). The cascodes
+# MC1 and MC2 have their sources on a1 and a2 rather than the rail, so they cannot form a second
+# pair. They stand with M7 and MC7 in a row of single devices across the channel from it.
+RATIO = "ratio"
+RATIO_PAIR = ("M1", "M2")
+RATIO_ROW = ("MC1", "MC2", "M7", "MC7")
 
 STACK_PER_ROW = 4
 BLOCK_GAP = 3.0
@@ -182,6 +189,44 @@ def mirror_devices() -> set:
     return {device for mirror in MIRRORS.values() for device in (mirror["reference"], *mirror["outputs"], *mirror["cascodes"].values())}
 
 
+def pair_unit(rows: dict):
+    """The unit row of the ratio pair, after checking that M1 and M2 share it."""
+    first, second = (rows[device] for device in RATIO_PAIR)
+    for row in (first, second):
+        if (row.model, row.w, row.l, row.stack) != (first.model, first.w, first.l, 1):
+            raise table.TableError(f"{CELL}: {' and '.join(RATIO_PAIR)} must share one unstacked unit to form the ratio pair")
+    return first
+
+
+def pair_block(layout: db.Layout, name: str, rows: dict, nets: dict, cache) -> Block:
+    unit = pair_unit(rows)
+    first, second = RATIO_PAIR
+    rail = "VDD" if unit.model.startswith("pfet") else "VSS"
+    gate = nets[first][1]
+    if any(nets[device][1:] != (gate, rail, rail) for device in RATIO_PAIR):
+        raise ValueError(f"{CELL}: {' and '.join(RATIO_PAIR)} need one gate and their source and bulk on {rail} to form the ratio pair")
+
+    drawn = matched_pair(f"{name}_{RATIO}", unit.model, unit.w, unit.l, rows[first].units, rows[second].units, style="centroid", cache=cache)
+    cell = adopt(layout, drawn)
+    return Block(RATIO, cell, labelled_accesses(cell, {"DA": nets[first][0], "DB": nets[second][0], "G": gate, rail: rail}))
+
+
+def ratio_row_block(layout: db.Layout, name: str, rows: dict, nets: dict, library: dict) -> Block:
+    bulks = {nets[device][3] for device in RATIO_ROW}
+    if len(bulks) != 1:
+        raise ValueError(f"{CELL}: {', '.join(RATIO_ROW)} must share one bulk to stand in one row")
+    members = []
+    for device in RATIO_ROW:
+        row = rows[device]
+        if row.stack != 1:
+            raise table.TableError(f"{CELL} {device}: the ratio row takes unstacked devices only")
+        drain, gate, source, _ = nets[device]
+        members += [Transistor(f"{device}_{unit}", row.model, row.w, row.l, drain, gate, source) for unit in range(1, row.units + 1)]
+    block = row_block(layout, f"{name}_{RATIO}_row", members, bulks.pop(), library)
+    block.name = f"{RATIO}_row"
+    return block
+
+
 def mirror_block(layout: db.Layout, name: str, mirror: str, rows: dict, nets: dict, cache) -> Block:
     plan = MIRRORS[mirror]
     reference, outputs, cascodes = plan["reference"], plan["outputs"], plan["cascodes"]
@@ -267,12 +312,12 @@ def ptat_bias(name: str = CELL, rows=None, cache=None) -> db.Layout:
     layout = top.layout
 
     # blocks
-    mirrored = mirror_devices()
-    lower = [mirror_block(layout, name, "nmirror", rows, nets, cache)]
+    apart = mirror_devices() | set(RATIO_PAIR) | set(RATIO_ROW)
+    lower = [pair_block(layout, name, rows, nets, cache)]
     upper = [mirror_block(layout, name, "pmirror", rows, nets, cache)]
     for device in sorted(nets, key=list(rows).index):
         row = rows[device]
-        if device not in mirrored and row.stack > 1:
+        if device not in apart and row.stack > 1:
             lower.append(stack_block(layout, name, device, row, nets[device], cache))
     for device, capacitor_nets in CAPACITORS.items():
         lower.append(capacitor_block(layout, name, device, rows[device], capacitor_nets, cache))
@@ -280,13 +325,14 @@ def ptat_bias(name: str = CELL, rows=None, cache=None) -> db.Layout:
     groups = {}
     for device in sorted(nets, key=list(rows).index):
         row = rows[device]
-        if device in mirrored or row.stack > 1:
+        if device in apart or row.stack > 1:
             continue
         drain, gate, source, bulk = nets[device]
         members = [Transistor(f"{device}_{unit}", row.model, row.w, row.l, drain, gate, source) for unit in range(1, row.units + 1)]
         groups.setdefault((row.model, row.w, row.l, bulk), []).extend(members)
-    keys = sorted({(model, w, l) for model, w, l, _ in groups})
+    keys = sorted({(model, w, l) for model, w, l, _ in groups} | {(rows[device].model, rows[device].w, rows[device].l) for device in RATIO_ROW})
     library = dict(zip(keys, devices.generate([(model, {"w": w, "l": l}) for model, w, l in keys], cache)))
+    upper.insert(0, ratio_row_block(layout, name, rows, nets, library))
     for number, ((model, w, l, bulk), members) in enumerate(groups.items(), start=1):
         upper.append(row_block(layout, f"{name}_row{number}", members, bulk, library))
 
@@ -363,10 +409,13 @@ def _choose_columns(blocks: list, routed: list) -> None:
 # primitive checks of the structures inside the cell
 
 def structures(name: str = CELL, rows=None) -> list:
-    """Each mirror and stack drawn into the cell, as (check kind, sub-cell name, its netlist)."""
+    """The ratio pair, each mirror and each stack drawn into the cell, as (check kind, sub-cell name, its netlist)."""
     rows = cell_rows(rows)
     nets = connections(rows)
-    found = []
+    unit = pair_unit(rows)
+    cell = f"{name}_{RATIO}"
+    units = {"units_a": rows[RATIO_PAIR[0]].units, "units_b": rows[RATIO_PAIR[1]].units}
+    found = [("matched_pair", cell, pair_primitive.schematic(cell, unit.model, unit.w, unit.l, **units))]
     for mirror, plan in MIRRORS.items():
         unit = rows[plan["reference"]]
         units = [unit.units] + [rows[device].units for device in plan["outputs"]]

@@ -20,7 +20,7 @@ The figures of D1 to D15 come from hand analysis and single-device ngspice runs 
      - With M5 in the source of the diode-connected pfet, the PTAT loop has a loop gain of 1 + ln K (3.1 at K = 8). The operating point is then unstable at every corner, and an operating-point run still converges on it.
      - M3 is the diode on VDD, M5 sits in the source of the mirror output M4, and M2 is the nfet diode. The loop gain becomes 1/(1 + ln K).
      - Loop gain printed by the sizing code. VDD-ramp transient of ptat_bias at tt, ss and ff.
-     - partly covered: the sizing notes print a loop gain of 0.75 to 0.80 at every corner from -40 to 85 C (make sizing), so the point is stable but near the weak-inversion degeneracy; the ramp of the bias netlist is in the bias cross-check tests, and the startup row of the sign-off run of temp_sensor ramps the extracted ptat_bias at the five corners and -40, 27 and 85 C, where it ends on a low-current state at two points (R8)
+     - partly covered: the sizing notes print a loop gain of 0.75 to 0.80 at every corner from -40 to 85 C (make sizing), so the point is stable but near the weak-inversion degeneracy; the ramp of the bias netlist is in the bias cross-check tests, and the startup row of the sign-off run of temp_sensor ramps the extracted ptat_bias at the five corners and -40, 27 and 85 C and is met since the start-up gained MUN and MUR, but the cell has no nanoamp state at ff, 85 C and fs, 27 and 85 C (R8)
    * - D2
      - serious
      - The time fraction (f_H - f_t)/(f_H - f_L) was taken for mu, but the counter counts once per DCO cycle. At q = 0.70 and mu = 0.5 the true r is 0.8235 and not 0.850, and the 3% residual slope leaves about 3 C after trim.
@@ -38,7 +38,7 @@ The figures of D1 to D15 come from hand analysis and single-device ngspice runs 
      - At tt and 27 C the drain current of a weak-inversion nfet (L = 10 um) rises 7.7% as VDD goes up by 0.3 V. ln K and I_B move while the CTAT part of I_s does not, and the reading moves 5 to 9 C from 0.9 to 1.2 V against the specification's 3 C.
      - Low-voltage cascodes are placed on the ratio-setting devices and on every mirror output that forms I_t, I_s or the CTAT bias.
      - Change of I_t/I_s from 0.9 to 1.2 V printed against 0.3%. Schematic bench of ptat_bias. supply_shift row.
-     - open: the sizing notes print a change of I_t/I_s of at most 0.009 % from 0.9 to 1.2 V in the sizing code's hand analysis, which counts only the drain-induced shift left under each cascode; the study probe measured up to 0.49 % for the chosen generator with ideal cascode offsets (I_s study in the sizing notes); the ratio_supply row on the extracted ptat_bias measures 11.6 to 33.4 % over the five corners, because the buffer of R7 loses its tap at 1.2 V (R8)
+     - open: the sizing notes print a change of I_t/I_s of at most 0.009 % from 0.9 to 1.2 V in the sizing code's hand analysis, which counts only the drain-induced shift left under each cascode; the study probe measured up to 0.49 % for the chosen generator with ideal cascode offsets (I_s study in the sizing notes); the ratio_supply row on the extracted ptat_bias measures 11.4 to 33.4 % over the five corners, because the buffer of R7 loses its tap at 1.2 V (R8)
    * - D5
      - serious
      - Size faults were planned as patches on the generated device table, which make writes again. The narrowed pull-down may already sit at the 0.42 um floor, and the fault with L halved was allowed to fail a different row.
@@ -62,7 +62,7 @@ The figures of D1 to D15 come from hand analysis and single-device ngspice runs 
      - A native start-up pull-up with its gate at VSS passes 3 to 12 nA at ff and 85 C, and the kit models it only up to L = 0.9 um. The current enters M1 and pulls V_PTAT down, which costs 6 to 7 C at the hot end.
      - The pull-up is two stacked pfet_01v8_lvt with L of at least 2 um. No native device is used where an off state is needed.
      - Off current printed against 1% of the M1 current at ff and 85 C.
-     - covered in the sizing code's hand analysis: the two stacked 0.42/10 pull-up pfets leak about 30 pA at ff, 85 C against 110 pA, 1 % of the M1 current (sizing notes, Start-up), and a test compares the estimate with an ngspice run of the stack; the ptat_bias benches do not measure the start-up's own off current
+     - covered in the sizing code's hand analysis: the two stacked 0.42/10 pull-up pfets leak about 30 pA at ff, 85 C against 110 pA, 1 % of the M1 current (sizing notes, Start-up), and a test compares the estimate with an ngspice run of the stack; the two pull-ups MUN and MUR added for R8 leak as much, into vcn and out of gc, not into M1; the ptat_bias benches do not measure the start-up's own off current
    * - D9
      - blocking
      - An off pfet_01v8_lvt of W = 0.42 um at ff and 85 C leaks 216 nA at L = 0.35 um and 1.0 V, and 343 nA at 1.8 V. About 15 off pfets in the logic add up to some 3 uA against the specification's 400 nA.
@@ -116,7 +116,7 @@ The figures of D1 to D15 come from hand analysis and single-device ngspice runs 
      - The composite-MOS divider of D6 (two series pfets with a common gate in weak inversion) does not give a fraction of V_GS. With S2/S1 = 4 (pfet_01v8_lvt, W = 1 um, L = 4 um, tt) and 5 nA in the gate-line diode, V_SG falls from 489 to 235 mV from -40 to 85 C while the tap rises from 61 to 71 mV. A 25-fold change of gate-line current moves V_SG by 154 to 188 mV and the tap by only 11 to 17 mV. The tap follows temperature and not V_GS, so the CTAT term of I_s would follow I_t. The run does not bear out the exact figure V_T ln(1 + S2/S1), however. The tap sits at 1.4 to 1.9 times V_T ln 5 (32 to 50 mV) and rises 16% over the range against 54% for a true PTAT voltage.
      - V_GS is divided by a string of equal diode-connected pfets, each in its own well. The string carries only picoamps at about 60 mV a device, so the tap is buffered to drive the resistor. A schematic-level temperature sweep of I_t/I_s runs before the bias layout.
      - ``ngspice -b benches/probes/review_case2.sp``. ptat_bias schematic sweep of I_t/I_s from -40 to 85 C. Transfer bench.
-     - open: the study of three candidates ran at transistor level (sizing notes, I_s study); none meets the four figures, the best process shape is 15.8 C against 1 C, and the cause is the loop itself (R5); the ratio_slope row on the extracted ptat_bias reads -0.5 to -12.1 %/C over the five corners (R8)
+     - open: the study of three candidates ran at transistor level (sizing notes, I_s study); none meets the four figures, the best process shape is 15.8 C against 1 C, and the cause is the loop itself (R5); the ratio_slope row on the extracted ptat_bias reads -0.5 to -19.4 %/C over the five corners (R8)
    * - R3
      - serious
      - BO is launched by the rising DCO edge, which is also exported as CLK, the count strobe, and no sampling edge is specified, so a baseband designer will likely use the rising one. BO and CLK pass through separate level shifters, which fall quickly through the pull-down and rise slowly through the long pfet. With 100 ns rise, 20 ns fall and 30 ns from clock to BO, the strobe arrives at 100 ns, a new 1 at 130 ns and a new 0 at 50 ns. For the stream 1010 at mu = 0.5 every strobe then reads 0. Nothing is simulated, because the level shifter is not built yet.
@@ -149,7 +149,7 @@ The figures of D1 to D15 come from hand analysis and single-device ngspice runs 
      - open: ring benches not built
    * - R8
      - blocking
-     - On the extracted ptat_bias the loop holds a second, low-current state (0.4 to 7 nA of supply current against about 23 nA). The VDD ramp ends there at tt, 85 C and ff, 27 C, although an operating point seeded with the tt bias finds the nanoamp state. At ff, 85 C and fs, 27 and 85 C the seeded operating point lands on the low state too, so the startup figure reads near zero there. Because the ratio bench follows temperature from the settled ramp, the least slope of I_t/I_s reads -0.5 %/C at ss, -8.5 %/C at ff, where the loop drops to the low state between 45 and 50 C, and -12.1 %/C at fs. At sf I_s collapses below -15 C while I_t holds (make bias-plot). At 1.2 V the buffer output cannot fall below the amplifier's tail node, so I_t/I_s moves by 11.6 to 33.4 % from 0.9 to 1.2 V.
-     - None yet. The row bias_current_least (at least 10 nA after the ramp) is added so that the low state fails a row of its own, since bias_current alone passes it. ``python3 benches/probes/startup_probe.py`` tries start-up variants. The fix of R5 changes the loop itself and should be judged against these rows.
-     - Sign-off run of temp_sensor (signoff 1.6c, 2026-12-23): rows bias_current, bias_current_least, ratio_slope, ratio_supply and startup on the extracted ptat_bias at the five corners. tests/test_bias_extracted.py compares the extracted cell with the sizing at tt, 27 C: I_B 1.633 nA against 1.492 nA, and a slope of -0.0176 %/C against +0.133 %/C (a listed miss).
-     - open
+     - On the extracted ptat_bias the loop holds a second, low-current state (0.4 to 7 nA of supply current against about 23 nA). With the first start-up (MU alone) the VDD ramp ended there at tt, 85 C and ff, 27 C, although an operating point seeded with the tt bias found the nanoamp state, and the ramp of the template netlist had not settled 5 ms after the ramp at tt, ss or ff. At ff, 85 C and fs, 27 and 85 C the netlist has no nanoamp state at all, although the sizing code finds a single root there, so the startup figure cannot see it. The ratio bench follows temperature from the settled ramp, and the least slope of I_t/I_s reads -0.5 %/C at ss and -19.4 %/C at ff, where the loop drops to the low state between 45 and 50 C. At sf I_s collapses below -15 C while I_t holds (make bias-plot). At 1.2 V the buffer output cannot fall below the amplifier's tail node, so I_t/I_s moves by 11.4 to 33.4 % from 0.9 to 1.2 V.
+     - The start-up gained MUN on vcn and MUR on gc, with a slower timer (MUC 0.42/8, CU 10 x 10 um); the ramp now lands within 0.41 % of the operating point wherever the netlist has a nanoamp state (``python3 benches/probes/startup_probe.py``), and the startup row is met on the extracted cell. The row bias_current_least (at least 10 nA after the ramp) fails the low state where bias_current alone passes it. The missing nanoamp state at ff, 85 C and fs, and the slope and supply figures, wait for the fix of R5, which changes the loop itself.
+     - Sign-off run of temp_sensor (signoff 1.6c, 2026-12-23): rows bias_current, bias_current_least, ratio_slope, ratio_supply and startup on the extracted ptat_bias at the five corners. tests/test_bias_extracted.py compares the extracted cell with the sizing at tt, 27 C: I_B 1.631 nA against 1.492 nA, and a slope of -0.0183 %/C against +0.133 %/C (a listed miss).
+     - partly covered: start-up fixed; low state at ff, 85 C and fs, slope and supply open

@@ -26,9 +26,19 @@ I_s is the threshold-referenced generator that the I_s study chose (sizing
 notes, I_s study): a string of ten diode-connected pfets divides V_SG6, a
 buffer (MI1, MI2, ML1, ML2, MT and the follower MS) holds the top of the second
 triode pfet R7 at the tap, and the current of R7 plus one copy of I_B (MSH)
-feeds the diode MIS. The start-up stack MU pulls the gate line gn up while M3
-carries no current, and turns off once the capacitor CU on su has charged
-through MUC.
+feeds the diode MIS.
+
+The start-up has three pull-ups gated by su, each two pfets of 0.42/10 in
+series. MU pulls the gate line gn up, MUN pulls the cascode gate line vcn up,
+and MUR pulls the gate line gc of M5, M6 and R7 down. All three are needed,
+because vcn starts at 0 V and is fed only by a copy of I_B, and gc carries 39
+long gates that only M7 pulls down. MUC (0.42/8) charges the 10 x 10 um
+capacitor CU on su slowly, so the pull-ups stay on until the loop has settled.
+With the first start-up (MU alone, MUC of 4/4 and a 5 x 5 um CU) the ramp of
+the template netlist had not settled 5 ms after the ramp at tt, ss or ff. With
+this one it settles within 0.41 % of the operating point at every point that
+has a nanoamp state (``python3 benches/probes/startup_probe.py``, which
+records the variants tried).
 
 =========== ========= ==================================================
 port        direction function
@@ -55,8 +65,9 @@ pfet mirror and the five stacks inside the cell (``python3 -m
 moutra.checks.block ptat_bias``). The mirror and stack checks compare the
 layout with a netlist that the primitive's own ``schematic()`` writes from the
 same rows, and the pair check looks at dummies and the centroid only. The cell
-is 602.7 x 55.1 um (33187 um2), which leaves little of the 40000 um2 limit of
-the whole sensor.
+takes 38956 um2 (sign-off run of temp_sensor), 97 % of the 40000 um2 limit of
+the whole sensor, because its blocks stand in two long tiers with no
+compaction.
 
 Results
 -------
@@ -70,34 +81,35 @@ the bias keeps its share of the sensor's rows.
 =================== ================== ========================== ============
 row                 limit              result                     status
 =================== ================== ========================== ============
-bias_current        at most 45 nA      0.42 to 32.9 nA            met
-bias_current_least  at least 10 nA     0.42 nA at ff, 27 C        missed
-ratio_slope         at least 0.15 %/C  -0.51 (ss) to -12.1 (fs)   missed
-ratio_supply        at most 0.3 %      11.6 (fs) to 33.4 % (ff)   missed
-startup             at most 5 %        98.1 % at ff, 27 C         missed
+bias_current        at most 45 nA      0.58 to 32.9 nA            met
+bias_current_least  at least 10 nA     0.58 nA at fs, 27 C        missed
+ratio_slope         at least 0.15 %/C  -0.51 (ss) to -19.4 (ff)   missed
+ratio_supply        at most 0.3 %      11.4 (fs) to 33.4 % (ff)   missed
+startup             at most 5 %        0.012 % at ss, 27 C        met
 =================== ================== ========================== ============
 
 The limits come from the sensor's own rows. bias_current (45 nA) keeps the
 stretch row of 150 nA for the whole sensor within reach with the rings and the
 flip-flop at their budgets. bias_current_least (10 nA) holds the cell off its
 low-current state, which draws a few nanoamps at most. ratio_slope (0.15 %/C)
-is the slope the I_s study asked of every generator (sizing notes, I_s
-study), because the resolution step and the trimmed error both grow as the
-slope falls. ratio_supply (0.3 %) is the budget that the Architecture
-(section PTAT bias) sets for the change of I_t/I_s from 0.9 to 1.2 V, so that
-the reading stays well inside the 3 C supply-shift row. startup (5 %) asks that the VDD ramp lands on the same point as the
-operating point of the same netlist, so a second state or a slow node shows
-as a miss. On its nanoamp operating point the whole cell draws 19.5 to
-32.9 nA, and 23.0 nA at tt and 27 C against the bias budget of 25 nA there.
+is the slope the I_s study asked of every generator (sizing notes, I_s study),
+because the resolution step and the trimmed error both grow as the slope falls.
+ratio_supply (0.3 %) is the budget that the Architecture (section PTAT bias)
+sets for the change of I_t/I_s from 0.9 to 1.2 V, so that the reading stays
+well inside the 3 C supply-shift row. startup (5 %) asks that the VDD ramp
+lands on the same point as the operating point of the same netlist, so a second
+state or a slow node shows as a miss. On its nanoamp operating point the whole
+cell draws 19.2 to 32.9 nA, and 23.0 nA at tt and 27 C against the bias budget
+of 25 nA there.
 
-The loop has a second state of tens of picoamps per branch, and the cell falls
-into it at tt, 85 C, at ff, 27 and 85 C, and at fs, 27 and 85 C, where it
-draws 0.42 to 7.0 nA. bias_current alone passes that state, so
-bias_current_least asks for at least 10 nA after the ramp. The startup row
-compares the ramp with an operating point seeded with the tt bias. It catches
-the ramps at tt, 85 C and ff, 27 C, which end on the low state while the
-seeded point finds the nanoamp state, but at ff, 85 C and fs it reads near
-zero because no nanoamp state is left there. The ratio bench follows
+The loop has a second state of tens of picoamps per branch. With the start-up
+above the ramp reaches the nanoamp state wherever the netlist has one, but at
+ff, 85 C and at fs, 27 and 85 C there is none, and the cell draws 0.58 to
+7.2 nA. The sizing code finds a single root with a loop gain of 0.79 at those
+points, so the hand analysis and the netlist disagree there. bias_current
+alone passes that state, so bias_current_least asks for at least 10 nA after
+the ramp. The startup row cannot see it either, because the seeded operating
+point lands on the same low state. The ratio bench follows
 temperature from the settled ramp, so its slope at ff, sf and fs is that of
 the collapse, and even at tt the ratio peaks near 25 C and falls towards
 85 C. At 1.2 V the buffer output cannot fall below the amplifier's tail node,
@@ -107,9 +119,9 @@ PTAT drop from the nfet pair, changes the loop itself and will be judged by
 the same rows.
 
 At tt and 27 C the extracted cell is also compared with the sizing code
-(tests/test_bias_extracted.py). I_B is 1.633 nA against 1.492 nA, within the
-20 % the test allows, but d ln(I_t/I_s)/dT is -0.0176 %/C against +0.133 %/C.
-The netlist filled from the connection template gives -0.0193 %/C, so the I_s
+(tests/test_bias_extracted.py). I_B is 1.631 nA against 1.492 nA, within the
+20 % the test allows, but d ln(I_t/I_s)/dT is -0.0183 %/C against +0.133 %/C.
+The netlist filled from the connection template gives -0.0197 %/C, so the I_s
 generator rather than the layout is at fault.
 
 .. figure:: bias_ratio.png

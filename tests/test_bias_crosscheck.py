@@ -265,38 +265,21 @@ def test_bias_current_at_tt(runs, sizes):
     assert within(measured, expected, BIAS_TOLERANCE), f"I_B {measured:.4g} A against {expected:.4g} A"
 
 
-RAMP_CURRENT_MISS = {
-    "tt": ("I_B 7.80e-13 A at 6 ms against 1.49e-9 A from the sizing. The loop starts near 4.7 ms, drives gn 0.44 V "
-           "below VSS and drops back to near zero, then settles near 22 ms at 1.495e-9 A"),
-    "ss": ("I_B 1.36e-12 A at 6 ms against 1.46e-9 A from the sizing. The pull-up holds gn at VDD (15.6 uA in the I_t "
-           "unit) while vcn creeps up by leakage, the loop starts near 11 ms and settles at 1.495e-9 A"),
-    "ff": ("I_B 4.41e-11 A at 6 ms against 1.48e-9 A from the sizing. su reaches VDD near 2 ms with the loop at about "
-           "40 pA, which then grows slowly and settles near 30 ms at 1.225e-9 A (17% low)"),
-}
-RAMP_SETTLE_MISS = {
-    "tt": "I_B 7.80e-13 A at 6 ms against 2.30e-12 A at 5 ms, after the loop started and dropped back",
-    "ss": "I_B 1.36e-12 A at 6 ms against 1.04e-12 A at 5 ms, still before the loop starts",
-}
-SLOPE_MISS = ("d ln(I_t/I_s)/dT at 27 C is -0.0193 %/C in the netlist (I_t/I_s 0.48502 at 25 C, 0.48456 at 30 C) "
+SLOPE_MISS = ("d ln(I_t/I_s)/dT at 27 C is -0.0197 %/C in the netlist, between 25 and 30 C, "
               "against +0.133 %/C from the sizing")
 SUPPLY_MISS = ("I_t/I_s changes by -26.1% from 0.9 to 1.2 V in the netlist against -0.0045% from the sizing. I_s is "
                "3.27 nA at 0.9 V and 4.53 nA at 1.2 V, where og cannot fall below the OTA tail node (0.664 V) and MS "
                "pulls y 86 mV below t1")
 
 
-def corner_cases(misses: dict) -> list:
-    return [pytest.param(corner, marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason=misses[corner]))
-            if corner in misses else corner for corner in CORNERS]
-
-
-@pytest.mark.parametrize("corner", corner_cases(RAMP_CURRENT_MISS))
+@pytest.mark.parametrize("corner", CORNERS)
 def test_ramp_lands_on_sized_current(runs, sizes, corner):
     expected = bias.solve(sizes, corner, TEMP_C).bias_a
     measured = figures(runs, corner)["bias_judge"]
     assert within(measured, expected, BIAS_TOLERANCE), f"{corner}: I_B {measured:.4g} A against {expected:.4g} A"
 
 
-@pytest.mark.parametrize("corner", corner_cases(RAMP_SETTLE_MISS))
+@pytest.mark.parametrize("corner", CORNERS)
 def test_ramp_has_settled(runs, corner):
     found = figures(runs, corner)
     assert within(found["bias_judge"], found["bias_before"], SETTLE_TOLERANCE), \

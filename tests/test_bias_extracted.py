@@ -212,9 +212,9 @@ def measured_slope(found: dict) -> float:
 
 # extracted cell against the sizing
 
-SLOPE_MISS = ("d ln(I_t/I_s)/dT at 27 C is -0.0176 %/C on the extracted cell (I_t/I_s 0.48428 at 22 C, 0.48454 at "
+SLOPE_MISS = ("d ln(I_t/I_s)/dT at 27 C is -0.0183 %/C on the extracted cell (I_t/I_s 0.48430 at 22 C, 0.48456 at "
               "27 C, 0.48342 at 32 C) against +0.133 %/C from the sizing. The netlist of test_bias_crosscheck gives "
-              "-0.0193 %/C")
+              "-0.0197 %/C")
 
 
 def test_bias_current(measured):

@@ -95,7 +95,7 @@ def test_every_block_row_ends_in_dummies(drawn):
         if devices:
             assert (instance.cell.name, check_dummies(devices, SIGNALS)) == (instance.cell.name, [])
             checked += 1
-    assert checked == 22
+    assert checked == 25
 
 
 def test_ratio_pair_shares_one_centroid(drawn):

@@ -28,7 +28,7 @@ DIODE_TOP, DIODE_BOTTOM, DIODE_TAP = drawing.STRING_TOP, drawing.STRING_BOTTOM, 
 
 # Mirrors drawn by current_mirror: the reference, its outputs and each device's cascode
 MIRRORS = {
-    "pmirror": {"reference": "M3", "outputs": ("MBNS", "MSH", "MUC"), "cascodes": {}},
+    "pmirror": {"reference": "M3", "outputs": ("MBNS", "MSH"), "cascodes": {}},
 }
 
 # The ratio pair M1:M2 is a matched_pair in common centroid (DA is M1, DB is M2). The cascodes

@@ -55,6 +55,8 @@ GROUPS = (
     )),
     ("start-up", (
         ("MU", "gn", "su", "VDD", "VDD"),
+        ("MUN", "vcn", "su", "VDD", "VDD"),
+        ("MUR", "VSS", "su", "gc", "VDD"),
         ("MUC", "su", "pg", "VDD", "VDD"),
         ("CU", "su", "VSS"),
     )),

@@ -38,7 +38,8 @@ PFET_UNIT = (4.0, 4.0)
 LONG = (0.42, 20.0)
 STRING_UNIT = (0.42, 2.0)
 STARTUP_UNIT = (0.42, 10.0)
-STARTUP_CAP = (5.0, 5.0)
+STARTUP_SOURCE = (0.42, 8.0)
+STARTUP_CAP = (10.0, 10.0)
 
 # limits the analysis holds the design to
 TRIODE_LIMIT = 0.5
@@ -417,7 +418,9 @@ def rows() -> list:
         row("MIS", NFET, NFET_UNIT, "diode"),
         # start-up
         row("MU", PFET, STARTUP_UNIT, "startup", stack=2),
-        row("MUC", PFET, PFET_UNIT, "source"),
+        row("MUN", PFET, STARTUP_UNIT, "startup", stack=2),
+        row("MUR", PFET, STARTUP_UNIT, "startup", stack=2),
+        row("MUC", PFET, STARTUP_SOURCE, "source"),
         Row(CELL, "CU", "cap_mim_m3_1", STARTUP_CAP[0], STARTUP_CAP[1], 1, 1, 1.0, "capacitor"),
     ]
     found += [row(f"MD{index}", PFET, STRING_UNIT, "diode") for index in range(1, DIVIDER + 1)]
@@ -555,10 +558,15 @@ def sections() -> list:
     if leak:
         leak = leak[0]
         parts.append("Start-up\n~~~~~~~~\n\n" + fill(f"""
-            The pull-up is two pfets of {STARTUP_UNIT[0]:g}/{STARTUP_UNIT[1]:g} in series. Off at ff and
+            The pull-up MU is two pfets of {STARTUP_UNIT[0]:g}/{STARTUP_UNIT[1]:g} in series. Off at ff and
             85 C with 1.0 V across, they leak about as one device of twice the length,
             {leak['leak_a'] * 1e12:.2f} pA, against {STARTUP_LEAK_SHARE * 100:g}% of the M1 current,
-            {leak['limit_a'] * 1e12:.1f} pA."""))
+            {leak['limit_a'] * 1e12:.1f} pA. Two more stacks of the same size, gated by su like MU,
+            pull the cascode gate line vcn up (MUN) and the gate line gc of M5, M6 and R7 down
+            (MUR) while the loop starts. Their leakage does not enter M1. MUC of
+            {STARTUP_SOURCE[0]:g}/{STARTUP_SOURCE[1]:g} charges the {STARTUP_CAP[0]:g} x {STARTUP_CAP[1]:g} um
+            capacitor CU on su slowly enough that the pull-ups stay on until the loop has settled
+            (``python3 benches/probes/startup_probe.py``)."""))
 
     missed = problems()
     text = "Margins missed\n~~~~~~~~~~~~~~\n\n"

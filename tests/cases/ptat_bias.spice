@@ -50,6 +50,8 @@ XMSH ns pg VDD VDD
 
 * start-up
 XMU gn su VDD VDD
+XMUN vcn su VDD VDD
+XMUR VSS su gc VDD
 XMUC su pg VDD VDD
 XCU su VSS
 

@@ -67,7 +67,7 @@ The figures of D1 to D15 come from hand analysis and single-device ngspice runs 
      - blocking
      - An off pfet_01v8_lvt of W = 0.42 um at ff and 85 C leaks 216 nA at L = 0.35 um and 1.0 V, and 343 nA at 1.8 V. About 15 off pfets in the logic add up to some 3 uA against the specification's 400 nA.
      - Every pfet_01v8_lvt on 1.0 V has L of at least 2 um and every one on 1.8 V at least 4 um. Both floors are limits of the device table.
-     - Sum of worst-state off currents for each cell at ff and 85 C against its budget (sizing notes, Leakage). The sums are upper bounds: 0.03 nA for ptat_bias, 5.5 nA for tco_ring, 7.2 nA for dco_ring, 3.4 nA for phase_detector with its pfets at L = 4 um and 1.0 nA for level_shifter, and 16.2 nA for the sensor against the 30 nA leakage line. Supply row.
+     - Sum of worst-state off currents for each cell at ff and 85 C against its budget (sizing notes, Leakage). The sums are upper bounds: 0.09 nA for ptat_bias (its three start-up stacks), 5.5 nA for tco_ring, 7.2 nA for dco_ring, 3.4 nA for phase_detector with its pfets at L = 4 um and 1.0 nA for level_shifter, and 16.2 nA for the sensor against the 30 nA leakage line. Supply row.
      - partly covered: sizing leakage sums; supply bench not built
    * - D10
      - blocking

@@ -7,8 +7,8 @@ from functools import lru_cache
 import numpy as np
 
 from moutra.sizing import models, study
-from moutra.sizing.table import Row
 from moutra.sizing.notes import fill, list_table
+from moutra.sizing.table import Row
 
 CELL = "ptat_bias"
 CORNERS = ("tt", "ss", "ff", "sf", "fs")

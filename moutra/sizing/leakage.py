@@ -5,8 +5,8 @@ import math
 from dataclasses import dataclass, replace
 
 from moutra.sizing import models
-from moutra.sizing.table import Row
 from moutra.sizing.notes import fill, list_table
+from moutra.sizing.table import Row
 
 CORNER = "ff"
 TEMP_C = 85.0

@@ -5,8 +5,8 @@ from dataclasses import replace
 
 from moutra.sizing import models
 from moutra.sizing.leakage import LeakageError, device_params, row_leak
-from moutra.sizing.table import Row
 from moutra.sizing.notes import fill, list_table
+from moutra.sizing.table import Row
 
 CELL = "level_shifter"
 NFET = "nfet_01v8_lvt"

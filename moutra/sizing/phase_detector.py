@@ -1,8 +1,8 @@
 """Sizes of the phase detector: a static master-slave D flip-flop and its output buffers."""
 
 
-from moutra.sizing.table import Row
 from moutra.sizing.notes import fill, list_table
+from moutra.sizing.table import Row
 
 CELL = "phase_detector"
 NFET = "nfet_01v8_lvt"

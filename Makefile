@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 PAIRS := pair_interdigitated pair_ratio
 SAMPLES := $(PAIRS) mirror_ratio starved_stage mim_bank
 
-# sensor cells with a schematic and no layout yet
+# sensor cells drawn from their own table rows, with schematics from xschem
 BLOCKS := ptat_bias
 
 # the size sweep: fixed seeds, two in CI and twenty under make characterise

@@ -6,7 +6,7 @@ import sys
 import tempfile
 from pathlib import Path
 
-from moutra.checks.__main__ import FILE_CHECKS, run
+from moutra.checks.__main__ import run
 from moutra.checks.extract import CheckError
 
 BLOCKS = {"ptat_bias": "moutra.blocks.ptat_bias"}
@@ -23,11 +23,8 @@ def check_block(block: str, gds: Path) -> list:
             path = Path(folder) / f"{cell}.spice"
             path.write_text(netlist)
             try:
-                # a matched pair is checked on its own pins (DA, DB, G), so it needs no netlist
-                if kind == "matched_pair":
-                    _, findings = run(kind, gds, cell)
-                else:
-                    _, findings = importlib.import_module(FILE_CHECKS[kind]).check_file(gds, path, cell)
+                # a matched pair is checked on its own pins (DA, DB, G) and leaves the netlist unread
+                _, findings = run(kind, gds, cell, netlist=path)
             except CheckError as error:
                 findings = [str(error)]
             results.append((cell, findings))

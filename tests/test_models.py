@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from moutra import spice
 from moutra.sizing import extract, models
 from moutra.sizing.extract import ExtractError
 from moutra.sizing.models import ModelError
@@ -19,6 +20,7 @@ NFET = ("nfet_01v8_lvt", 1, 4)
 PFET = ("pfet_01v8_lvt", 0.42, 4)
 STACK = ("pfet_01v8_lvt", 0.42, 20)
 STACK_HEIGHT = 4
+BODY_DEVICE = ("nfet_01v8_lvt", 0.42, 20)
 
 
 @pytest.fixture(scope="module")
@@ -110,7 +112,7 @@ def test_fixture_covers_the_geometry_list(table):
 def test_fixture_fits_within_the_limit(table):
     assert max(row["fit_error"] for row in table.rows.values()) <= extract.MAX_FIT_ERROR
     assert max(row["triode_fit_error"] for row in table.rows.values()) <= extract.MAX_TRIODE_ERROR
-    assert TABLE.stat().st_size < 300_000
+    assert TABLE.stat().st_size < 350_000
 
 
 def test_fixture_states_the_triode_drain_voltage():
@@ -124,7 +126,7 @@ def test_missing_file_fails(tmp_path):
         models.load(tmp_path / "nokit.csv")
 
 
-@pytest.mark.parametrize("column", ["eta", "is_a", "corner", "triode_is_a", "triode_ic_max"])
+@pytest.mark.parametrize("column", ["eta", "is_a", "corner", "triode_is_a", "triode_ic_max", "body_0p2_v", "body_0p4_v"])
 def test_missing_column_fails(tmp_path, column):
     with pytest.raises(ModelError, match=f"missing the column {column}"):
         models.load(small_table(tmp_path, drop_column(column)))
@@ -132,6 +134,7 @@ def test_missing_column_fails(tmp_path, column):
 
 @pytest.mark.parametrize("column, text", [
     ("vt0_v", "0.4.5"), ("n", "nan"), ("is_a", ""), ("temp_c", "2x5"), ("triode_vt0_v", "0.45V"), ("triode_n", "inf"),
+    ("body_0p2_v", "0.04V"), ("body_0p4_v", "nan"),
 ])
 def test_garbled_number_fails(tmp_path, column, text):
     with pytest.raises(ModelError, match=rf"line \d+: {column} '{re.escape(text)}' is not"):
@@ -144,8 +147,28 @@ def test_zero_current_fails(tmp_path, column):
         models.load(small_table(tmp_path, replace_field(column, "0")))
 
 
+@pytest.mark.parametrize("column, text", [("body_0p2_v", "0"), ("body_0p2_v", "-0.04"), ("body_0p4_v", "-0.08")])
+def test_body_shift_must_be_positive(tmp_path, column, text):
+    with pytest.raises(ModelError, match=rf"small.csv line \d+: {column} must be positive, not '{text}'"):
+        models.load(small_table(tmp_path, replace_field(column, text)))
+
+
+@pytest.mark.parametrize("text", ["0.01", "body_0p2_v"])
+def test_body_shift_must_rise_with_bias(tmp_path, text):
+    def edit(header, rows):
+        names = header.split(",")
+        fields = rows[3].split(",")
+        fields[names.index("body_0p4_v")] = fields[names.index("body_0p2_v")] if text == "body_0p2_v" else text
+        return header, rows[:3] + [",".join(fields)] + rows[4:]
+
+    # comments, then the header, then rows[3]
+    number = len(table_rows()[0]) + 5
+    with pytest.raises(ModelError, match=rf"small.csv line {number}: body_0p4_v '[0-9.]+' is not above body_0p2_v '[0-9.]+'"):
+        models.load(small_table(tmp_path, edit))
+
+
 def test_short_row_fails(tmp_path):
-    with pytest.raises(ModelError, match="fields, not 22"):
+    with pytest.raises(ModelError, match=f"fields, not {len(models.COLUMNS)}"):
         models.load(small_table(tmp_path, lambda header, rows: (header, rows[:-1] + [rows[-1].rsplit(",", 1)[0]])))
 
 
@@ -206,6 +229,7 @@ def test_interpolation_lies_between_grid_points(table, device):
     assert lower.vt0_v != upper.vt0_v and lower.is_a != upper.is_a
     assert middle.vt0_v == pytest.approx(0.6 * lower.vt0_v + 0.4 * upper.vt0_v, rel=1e-12)
     assert math.log(middle.is_a) == pytest.approx(0.6 * math.log(lower.is_a) + 0.4 * math.log(upper.is_a), rel=1e-12)
+    assert middle.body_0p2_v == pytest.approx(0.6 * lower.body_0p2_v + 0.4 * upper.body_0p2_v, rel=1e-12)
     assert middle.fit_error == max(lower.fit_error, upper.fit_error)
     assert middle.triode_fit_error == max(lower.triode_fit_error, upper.triode_fit_error)
 
@@ -296,6 +320,77 @@ def test_stack_is_one_device_in_triode(table, gate):
     solved = series_current(p, gate, -0.07, STACK_HEIGHT)
     single = models.drain_current(models.stacked(p, STACK_HEIGHT), gate, 0, -0.07)
     assert single == pytest.approx(solved, rel=1e-3)
+
+
+# body effect
+
+def test_fixture_states_the_body_bias():
+    assert any("body_" in line and "0.2 and 0.4 V reverse-biased" in line for line in table_rows()[0])
+
+
+def test_body_shift_meets_the_tabulated_points(table):
+    p = table.params(*BODY_DEVICE, "tt", 30)
+    assert models.body_shift(p, 0.0) == 0
+    assert models.body_shift(p, 0.2) == p.body_0p2_v
+    assert models.body_shift(p, 0.4) == p.body_0p4_v
+    gamma, phi = models.body_fit(p)
+    for bias, value in ((0.2, p.body_0p2_v), (0.4, p.body_0p4_v)):
+        assert gamma * (math.sqrt(phi + bias) - math.sqrt(phi)) == pytest.approx(value, rel=1e-12)
+    assert 0 < models.body_shift(p, 0.1) < p.body_0p2_v < models.body_shift(p, 0.3) < p.body_0p4_v
+    assert models.body_shift(p, 0.6) > p.body_0p4_v
+
+
+@pytest.mark.parametrize("v_sb", [-1e-4, 0.6001, math.nan])
+def test_body_shift_needs_a_bias_in_range(table, v_sb):
+    with pytest.raises(ModelError, match="from 0 to 0.6 V"):
+        models.body_shift(table.params(*BODY_DEVICE, "tt", 30), v_sb)
+
+
+@pytest.mark.parametrize("ratio", [1.5, 1.99])
+def test_body_shift_needs_a_ratio_with_a_solution(table, ratio):
+    p = table.params(*BODY_DEVICE, "tt", 30)
+    with pytest.raises(ModelError, match=r"has no phi between 0.05 and 3 V"):
+        models.body_shift(replace(p, body_0p4_v=ratio * p.body_0p2_v), 0.3)
+
+
+def body_deck(target: float, v_sb: float) -> str:
+    model, w, l = BODY_DEVICE
+    lines = [
+        f"{model} W={w} L={l} at tt and 27 C: V_GS at {target:.4g} A with V_SB = 0 and {v_sb} V, V_DS = 0.6 V",
+        ".lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt",
+        ".temp 27",
+        "",
+        "Vgate gate 0 0",
+        "Vd0 d0 0 0.6",
+        f"XM0 d0 gate 0 0 sky130_fd_pr__{model} W={w} L={l} nf=1 m=1",
+        f"Vs1 s1 0 {v_sb}",
+        "Eg1 g1 s1 gate 0 1",
+        "Vd1 d1 s1 0.6",
+        f"XM1 d1 g1 s1 0 sky130_fd_pr__{model} W={w} L={l} nf=1 m=1",
+        "",
+        ".control",
+        "set num_threads=1",
+        "* same gmin as the extraction",
+        "option gmin=1e-15",
+        "dc vgate 0 0.8 0.0005",
+        f"meas dc vgs_zero when i(vd0)=-{target:.6e}",
+        f"meas dc vgs_body when i(vd1)=-{target:.6e}",
+        "let body_shift = vgs_body - vgs_zero",
+        "print body_shift",
+        f"echo {spice.END_MARK}",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def test_body_shift_matches_ngspice_between_the_points(table, tmp_path):
+    p = table.params(*BODY_DEVICE, "tt", 27)
+    figures = spice.run(tmp_path, body_deck(0.01 * p.is_a, 0.3), ["vgs_zero", "vgs_body", "body_shift"], label="body shift")
+    assert 0.2 < figures["vgs_zero"] < 0.4
+    assert figures["body_shift"] == pytest.approx(figures["vgs_body"] - figures["vgs_zero"], abs=1e-9)
+    assert spice.within(models.body_shift(p, 0.3), figures["body_shift"], 0.05)
 
 
 # EKV equations
@@ -629,17 +724,31 @@ def test_deck_gives_each_geometry_its_own_sources():
     assert "Vg1 g1 mirror_gate 0" in text and "Vd1 d1 mirror_drain 0" in text
 
 
+def test_body_deck_biases_the_source_from_the_bulk():
+    text = extract.body_deck("tt", [NFET, PFET])
+    assert "set num_threads=1" in text and "option gmin=1e-15" in text
+    assert "Vgate gate source 0\nVdrain drain source 0.6\n" in text
+    assert "XM0 d0 gate source 0 sky130_fd_pr__nfet_01v8_lvt W=1 L=4" in text
+    assert "XM1 d1 mirror_gate mirror_source 0 sky130_fd_pr__pfet_01v8_lvt W=0.42 L=4" in text
+    assert "Vd1 d1 mirror_drain 0" in text
+    for name, bias in (("0", "0"), ("0p2", "0.2"), ("0p4", "0.4")):
+        assert f"  alter vsource dc = {bias}\n  dc vgate -1.5 1.8 0.002\n  wrdata body_{name}_$t i(vd0) i(vd1)\n" in text
+
+
 def test_deck_sweeps_the_triode_drain():
     text = extract.deck("tt", [NFET])
     assert "  alter vdrain dc = 0.05\n  dc vgate -1.5 1.8 0.002\n  wrdata triode_$t i(vd0)\n" in text
 
 
-def synthetic_run(folder, skip=None, triode_gate=GATE):
+def synthetic_run(folder, skip=None, triode_gate=GATE, body=(0.0, 0.05, 0.09)):
     sweeps = {
         "fit_27": (GATE, ekv(GATE)),
         "low_27": (GATE, ekv(GATE - 0.003)),
         "triode_27": (triode_gate, ekv_triode(triode_gate)),
         "off_27": (np.arange(1.0, 1.8 + 1e-9, 0.2), np.full(5, 1e-14)),
+        "body_0_27": (GATE, ekv(GATE - body[0])),
+        "body_0p2_27": (GATE, ekv(GATE - body[1])),
+        "body_0p4_27": (GATE, ekv(GATE - body[2])),
     }
     for name, (scale, current) in sweeps.items():
         if name != skip:
@@ -657,6 +766,25 @@ def test_analyse_fits_both_regions(tmp_path, monkeypatch):
     assert row["triode_candidates"][0]["triode_vt0_v"] == pytest.approx(0.42, abs=1e-6)
     (settled,) = extract.settle([row])
     assert settled["triode_n"] == pytest.approx(1.2, rel=1e-6) and "triode_candidates" not in settled
+    assert settled["body_0p2_v"] == pytest.approx(0.05, abs=1e-9)
+    assert settled["body_0p4_v"] == pytest.approx(0.09, abs=1e-9)
+
+
+def test_analyse_fails_without_a_body_sweep(tmp_path, monkeypatch):
+    monkeypatch.setattr(extract, "TEMPERATURES", (27,))
+    with pytest.raises(ExtractError, match="wrote no .*body_0p4_27"):
+        extract.analyse(synthetic_run(tmp_path, skip="body_0p4_27"), "tt", [NFET])
+
+
+@pytest.mark.parametrize("body, message", [
+    ((0.002, 0.05, 0.09), "body sweep at V_SB = 0 is 2.000 mV off the saturation sweep"),
+    ((0.0, 0.05, 0.05), "do not rise with V_SB"),
+    ((0.0, -0.01, 0.05), "do not rise with V_SB"),
+])
+def test_analyse_fails_on_bad_body_sweeps(tmp_path, monkeypatch, body, message):
+    monkeypatch.setattr(extract, "TEMPERATURES", (27,))
+    with pytest.raises(ExtractError, match=message):
+        extract.analyse(synthetic_run(tmp_path, body=body), "tt", [NFET])
 
 
 def test_analyse_fails_without_the_triode_sweep(tmp_path, monkeypatch):
@@ -691,3 +819,5 @@ def test_extraction_reproduces_fixture_rows(monkeypatch, table):
         assert row["triode_vt0_v"] == pytest.approx(stored.triode_vt0_v, abs=2e-4)
         for name in ("n", "is_a", "triode_n", "triode_is_a", "eta", "sigma_v_per_v", "ioff_1v8_a"):
             assert row[name] == pytest.approx(getattr(stored, name), rel=2e-3), name
+        for name in models.BODY_COLUMNS:
+            assert row[name] == pytest.approx(getattr(stored, name), abs=2e-4), name

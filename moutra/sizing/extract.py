@@ -16,7 +16,9 @@ from pathlib import Path
 import numpy as np
 
 from moutra.devices import DeviceError, normalise
-from moutra.sizing.models import COLUMNS, FIT_DRAIN, TEMP_MAX, TEMP_MIN, TEMP_STEP, TRIODE_DRAIN, thermal_voltage
+from moutra.sizing.models import (
+    BODY_BIASES, BODY_COLUMNS, COLUMNS, FIT_DRAIN, TEMP_MAX, TEMP_MIN, TEMP_STEP, TRIODE_DRAIN, thermal_voltage,
+)
 
 GEOMETRIES = [
     ("nfet_01v8_lvt", 0.42, 20),
@@ -47,6 +49,8 @@ DRAIN_LOW = 0.3
 DRAIN_TRIODE = TRIODE_DRAIN
 OFF_SWEEP = (1.0, 1.8, 0.2)
 OFF_DRAINS = (1.0, 1.2, 1.8)
+# source-bulk reverse biases of the body sweeps, the first one the reference
+BODY_SWEEPS = (0.0, *BODY_BIASES)
 
 # Levels are inversion coefficients. The fit range of a model is narrowed from
 # the bottom, one step at a time, while any of its rows is above the error
@@ -56,6 +60,11 @@ FIT_RANGES = ((1e-3, 10.0), (3e-3, 10.0), (1e-2, 10.0))
 ETA_DECADE = (1e-3, 1e-2)
 SIGMA_LEVEL = 1e-2
 MAX_FIT_ERROR = 0.15
+
+# The body shifts are taken at this IC, against the zero-bias sweep of their
+# own deck, which must find the saturation sweep's gate voltage within the limit.
+BODY_LEVEL = 1e-2
+BODY_REFERENCE_LIMIT = 1e-3
 
 # The triode range is in forward inversion coefficient. It is narrowed from
 # the top instead, because the triode fit departs from the kit at high overdrive.
@@ -157,26 +166,94 @@ def deck(corner: str, geometries: list, library: str = LIBRARY) -> str:
     return "\n".join(lines) + "\n"
 
 
-def run_corner(folder: Path, corner: str, geometries: list) -> Path:
-    run = folder / corner
-    run.mkdir(parents=True, exist_ok=True)
-    (run / "extract.sp").write_text(deck(corner, geometries))
+def body_name(v_sb: float) -> str:
+    """0.2 V as 0p2, as in the column names."""
+    return f"{v_sb:g}".replace(".", "p")
+
+
+def body_deck(corner: str, geometries: list, library: str = LIBRARY) -> str:
+    """Gate sweeps at the fit's |V_DS| with the source reverse-biased from the bulk.
+
+    It is a deck of its own, so the sweeps of deck() keep their circuit and
+    their currents. The gate and drain sources sit on the source node, so the
+    sweep scale is |V_GS| at every bias.
+    """
+    start, stop, step = GATE_SWEEP
+    lines = [
+        f"extract {corner}: body effect sweeps of {len(geometries)} geometries",
+        f".lib {library} {corner}",
+        "",
+        "* Sweep nodes, mirrored for the pfets, whose source sits below their n-well at 0",
+        "Vsource source 0 0",
+        "Vgate gate source 0",
+        f"Vdrain drain source {DRAIN_FIT}",
+        "Esource mirror_source 0 source 0 -1",
+        "Egate mirror_gate 0 gate 0 -1",
+        "Edrain mirror_drain 0 drain 0 -1",
+        "",
+    ]
+    for index, (model, w, l) in enumerate(geometries):
+        nodes = ("mirror_gate", "mirror_drain", "mirror_source") if model.startswith("pfet") else ("gate", "drain", "source")
+        gate, drain, source = nodes
+        lines += [
+            f"Vd{index} d{index} {drain} 0",
+            f"XM{index} d{index} {gate} {source} 0 sky130_fd_pr__{model} W={w} L={l} nf=1 m=1",
+        ]
+    currents = " ".join(f"i(vd{index})" for index in range(len(geometries)))
+    temperatures = " ".join(str(temp) for temp in TEMPERATURES)
+    lines += [
+        "",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "set noaskquit",
+        "option gmin=1e-15",
+        f"foreach t {temperatures}",
+        "  option temp = $t",
+    ]
+    for v_sb in BODY_SWEEPS:
+        lines += [
+            f"  alter vsource dc = {v_sb:g}",
+            f"  dc vgate {start} {stop} {step}",
+            f"  wrdata body_{body_name(v_sb)}_$t {currents}",
+        ]
+    lines += [
+        "  destroy all",
+        "end",
+        "quit",
+        ".endc",
+        "",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def run_deck(run: Path, corner: str, name: str, text: str) -> None:
+    (run / f"{name}.sp").write_text(text)
     try:
         result = subprocess.run(
-            ["ngspice", "-b", "extract.sp"], cwd=run, capture_output=True, text=True,
+            ["ngspice", "-b", f"{name}.sp"], cwd=run, capture_output=True, text=True,
             timeout=NGSPICE_TIMEOUT, stdin=subprocess.DEVNULL,
         )
     except FileNotFoundError as error:
         raise ExtractError("ngspice is not on PATH") from error
     except subprocess.TimeoutExpired as error:
-        raise ExtractError(f"ngspice did not finish corner {corner} in {NGSPICE_TIMEOUT} s") from error
+        raise ExtractError(f"ngspice did not finish {name}.sp of corner {corner} in {NGSPICE_TIMEOUT} s") from error
     log = result.stdout + result.stderr
-    (run / "ngspice.log").write_text(log)
+    (run / f"{name}.log").write_text(log)
     # ngspice can exit 0 after a failed analysis, so the log is searched as well
     failed = [line for line in log.splitlines() if line.lower().startswith(("error", "fatal"))]
     if result.returncode != 0 or failed:
         tail = "\n".join((failed or log.splitlines())[-10:])
-        raise ExtractError(f"ngspice failed on corner {corner} (exit {result.returncode}):\n{tail}")
+        raise ExtractError(f"ngspice failed on {name}.sp of corner {corner} (exit {result.returncode}):\n{tail}")
+
+
+def run_corner(folder: Path, corner: str, geometries: list) -> Path:
+    run = folder / corner
+    run.mkdir(parents=True, exist_ok=True)
+    run_deck(run, corner, "extract", deck(corner, geometries))
+    run_deck(run, corner, "body", body_deck(corner, geometries))
     return run
 
 
@@ -397,12 +474,29 @@ def off_currents(drain, current) -> list:
     return values
 
 
-def measure(gate, current_fit, current_low, ut, ic_range) -> dict:
+def body_shifts(gate, current_fit, body_currents, specific) -> dict:
+    """Rise of |V_GS| at IC BODY_LEVEL for each bias of BODY_BIASES, against the body deck's own zero-bias sweep."""
+    level = BODY_LEVEL * specific
+    reference, *biased = body_currents
+    start = gate_at(gate, reference, level)
+    miss = start - gate_at(gate, current_fit, level)
+    if abs(miss) > BODY_REFERENCE_LIMIT:
+        raise ExtractError(f"the body sweep at V_SB = 0 is {miss * 1e3:.3f} mV off the saturation sweep at IC {BODY_LEVEL:g}")
+    shifts = {column: gate_at(gate, current, level) - start for column, current in zip(BODY_COLUMNS, biased)}
+    values = [shifts[column] for column in BODY_COLUMNS]
+    if not (0 < values[0] and all(first < second for first, second in zip(values, values[1:]))):
+        found = ", ".join(f"{column} {value * 1e3:.3f} mV" for column, value in shifts.items())
+        raise ExtractError(f"the body shifts do not rise with V_SB from zero: {found}")
+    return shifts
+
+
+def measure(gate, current_fit, current_low, body_currents, ut, ic_range) -> dict:
     fitted = fit_ekv(gate, current_fit, ut, ic_range)
     return {
         **fitted,
         "eta": float(slope_factor(gate, current_fit, ut, fitted["is_a"])),
         "sigma_v_per_v": float(drain_sensitivity(gate, current_fit, current_low, fitted["is_a"])),
+        **body_shifts(gate, current_fit, body_currents, fitted["is_a"]),
     }
 
 
@@ -418,12 +512,14 @@ def analyse(run: Path, corner: str, geometries: list) -> list:
         low_gate, low_currents = read_wrdata(run / f"low_{temp}", count, gate_points)
         triode_gate, triode_currents = read_wrdata(run / f"triode_{temp}", count, gate_points)
         drain, off = read_wrdata(run / f"off_{temp}", count, off_points)
-        if not (np.allclose(gate, low_gate) and np.allclose(gate, triode_gate)):
+        body = [read_wrdata(run / f"body_{body_name(v_sb)}_{temp}", count, gate_points) for v_sb in BODY_SWEEPS]
+        if not all(np.allclose(gate, other) for other in (low_gate, triode_gate, *(scale for scale, _ in body))):
             raise ExtractError(f"{run}: the gate sweeps at {temp} C have different scales")
         for index, (model, w, l) in enumerate(geometries):
             try:
                 candidates = [
-                    measure(gate, fit_currents[:, index], low_currents[:, index], ut, ic_range)
+                    measure(gate, fit_currents[:, index], low_currents[:, index],
+                            [currents[:, index] for _, currents in body], ut, ic_range)
                     for ic_range in FIT_RANGES
                 ]
                 triode = [
@@ -474,6 +570,7 @@ FORMATS = {
     "fit_ic_max": "{:g}", "triode_vt0_v": "{:.5f}", "triode_n": "{:.4f}", "triode_is_a": "{:.3e}",
     "triode_fit_error": "{:.4f}", "triode_ic_min": "{:g}", "triode_ic_max": "{:g}", "eta": "{:.4f}",
     "sigma_v_per_v": "{:.5f}", "ioff_1v0_a": "{:.3e}", "ioff_1v2_a": "{:.3e}", "ioff_1v8_a": "{:.3e}",
+    "body_0p2_v": "{:.5f}", "body_0p4_v": "{:.5f}",
 }
 
 
@@ -507,6 +604,8 @@ def write_table(path: Path, rows: list, command: str, version: str, library: Pat
         "between forward IC triode_ic_min and triode_ic_max",
         f"# eta over IC {ETA_DECADE[0]:g} to {ETA_DECADE[1]:g}, sigma at IC {SIGMA_LEVEL:g} from |V_DS| = {DRAIN_LOW} and {DRAIN_FIT} V",
         "# off currents at V_GS = 0, all currents with gmin lowered to 1e-15 S",
+        f"# body_ columns are the rise of |V_GS| at IC {BODY_LEVEL:g} and |V_DS| = {DRAIN_FIT} V with the source "
+        f"{' and '.join(f'{v_sb:g}' for v_sb in BODY_BIASES)} V reverse-biased from the bulk",
     ]
     path.parent.mkdir(parents=True, exist_ok=True)
     with open(path, "w", newline="") as handle:

@@ -13,14 +13,20 @@ TABLE = Path(__file__).resolve().parents[2] / "tests" / "fixtures" / "device_par
 COLUMNS = (
     "model", "w", "l", "corner", "temp_c", "vt0_v", "n", "is_a", "fit_error", "fit_ic_min", "fit_ic_max",
     "triode_vt0_v", "triode_n", "triode_is_a", "triode_fit_error", "triode_ic_min", "triode_ic_max",
-    "eta", "sigma_v_per_v", "ioff_1v0_a", "ioff_1v2_a", "ioff_1v8_a",
+    "eta", "sigma_v_per_v", "ioff_1v0_a", "ioff_1v2_a", "ioff_1v8_a", "body_0p2_v", "body_0p4_v",
 )
 NUMBERS = COLUMNS[5:]
 LOG_COLUMNS = ("is_a", "triode_is_a", "ioff_1v0_a", "ioff_1v2_a", "ioff_1v8_a")
 POSITIVE = (
     "n", "is_a", "fit_ic_min", "fit_ic_max", "triode_n", "triode_is_a", "triode_ic_min", "triode_ic_max", "eta",
-    "ioff_1v0_a", "ioff_1v2_a", "ioff_1v8_a",
+    "ioff_1v0_a", "ioff_1v2_a", "ioff_1v8_a", "body_0p2_v", "body_0p4_v",
 )
+# source-bulk reverse biases of the body_ columns, in V
+BODY_BIASES = (0.2, 0.4)
+BODY_COLUMNS = ("body_0p2_v", "body_0p4_v")
+BODY_RANGE = (0.0, 0.6)
+SURFACE_RANGE = (0.05, 3.0)
+BISECTION_STEPS = 100
 
 TEMP_MIN = -40
 TEMP_MAX = 85
@@ -46,7 +52,9 @@ class DeviceParams:
     """One device at one corner and temperature.
 
     vt0_v, n and is_a are the EKV fit at |V_DS| = fit_drain_v, the saturation
-    fit as loaded. triode_params swaps in the triode_ fit.
+    fit as loaded. triode_params swaps in the triode_ fit. body_0p2_v and
+    body_0p4_v are the rise of |V_GS| at IC 0.01 with the source 0.2 and 0.4 V
+    reverse-biased from the bulk.
     """
 
     model: str
@@ -71,6 +79,8 @@ class DeviceParams:
     ioff_1v0_a: float
     ioff_1v2_a: float
     ioff_1v8_a: float
+    body_0p2_v: float
+    body_0p4_v: float
     fit_drain_v: float = FIT_DRAIN
 
     @property
@@ -173,6 +183,8 @@ def load(path=TABLE) -> DeviceTable:
         for name in POSITIVE:
             if numbers[name] <= 0:
                 raise ModelError(f"{where}: {name} must be positive, not {record[name]!r}")
+        if numbers["body_0p4_v"] <= numbers["body_0p2_v"]:
+            raise ModelError(f"{where}: body_0p4_v {record['body_0p4_v']!r} is not above body_0p2_v {record['body_0p2_v']!r}")
         if not numbers["temp_c"].is_integer():
             raise ModelError(f"{where}: temp_c {record['temp_c']!r} is not on the {TEMP_STEP} C grid")
         key = (record["model"], _size(numbers["w"]), _size(numbers["l"]), record["corner"], int(numbers["temp_c"]))
@@ -220,10 +232,63 @@ def stacked(p: DeviceParams, count: int) -> DeviceParams:
     return replace(p, is_a=p.is_a / count, triode_is_a=p.triode_is_a / count)
 
 
+# body effect
+
+def _body_ratio(phi: float) -> float:
+    first, second = BODY_BIASES
+    return (math.sqrt(phi + second) - math.sqrt(phi)) / (math.sqrt(phi + first) - math.sqrt(phi))
+
+
+def body_fit(p: DeviceParams) -> tuple:
+    """gamma (V^0.5) and phi (V) of dV = gamma (sqrt(phi + v_sb) - sqrt(phi)) through the two body_ columns.
+
+    The ratio of the two columns rises with phi, so phi is found by bisection.
+    """
+    ratio = p.body_0p4_v / p.body_0p2_v
+    low, high = SURFACE_RANGE
+    if not _body_ratio(low) <= ratio <= _body_ratio(high):
+        raise ModelError(
+            f"{p.model} W={p.w:g} L={p.l:g} {p.corner} {p.temp_c:g} C: body_0p4_v / body_0p2_v = {ratio:.4f} has no "
+            f"phi between {low:g} and {high:g} V, where the ratio runs from {_body_ratio(low):.4f} to {_body_ratio(high):.4f}"
+        )
+    for _ in range(BISECTION_STEPS):
+        middle = (low + high) / 2
+        if _body_ratio(middle) < ratio:
+            low = middle
+        else:
+            high = middle
+    phi = (low + high) / 2
+    return p.body_0p2_v / (math.sqrt(phi + BODY_BIASES[0]) - math.sqrt(phi)), phi
+
+
+def body_shift(p: DeviceParams, v_sb: float) -> float:
+    """Rise of |V_GS| (V) at a source-bulk reverse bias v_sb (V, 0 to 0.6) for the same weak-inversion current.
+
+    At the two tabulated biases it is the tabulated value itself, which the
+    fitted curve meets to rounding.
+    """
+    low, high = BODY_RANGE
+    if not low <= v_sb <= high:
+        raise ModelError(f"body_shift needs a source-bulk reverse bias from {low:g} to {high:g} V, not {v_sb!r}")
+    gamma, phi = body_fit(p)
+    for bias, column in zip(BODY_BIASES, BODY_COLUMNS):
+        if v_sb == bias:
+            return getattr(p, column)
+    return gamma * (math.sqrt(phi + v_sb) - math.sqrt(phi))
+
+
 # EKV
 
-def _interpolation(u):
+def interpolation(u):
+    """EKV inversion coefficient of a normalised pinch-off less source potential."""
     return np.logaddexp(0.0, np.asarray(u, float) / 2) ** 2
+
+
+def normalised_pinch(level: float) -> float:
+    """The inverse of interpolation: the normalised potential that gives an inversion coefficient."""
+    if not level > 0:
+        raise ModelError(f"an inversion coefficient must be positive, not {level}")
+    return 2 * math.log(math.expm1(math.sqrt(level)))
 
 
 def drain_current(p: DeviceParams, vg, vs, vd):
@@ -237,7 +302,7 @@ def drain_current(p: DeviceParams, vg, vs, vd):
     vg, vs, vd = (p.polarity * np.asarray(value, float) for value in (vg, vs, vd))
     vt0 = p.vt0_v - p.sigma_v_per_v * (np.abs(vd - vs) - p.fit_drain_v)
     pinch = (vg - vt0) / p.n
-    current = p.is_a * (_interpolation((pinch - vs) / p.ut) - _interpolation((pinch - vd) / p.ut))
+    current = p.is_a * (interpolation((pinch - vs) / p.ut) - interpolation((pinch - vd) / p.ut))
     return current if current.ndim else float(current)
 
 
@@ -247,8 +312,7 @@ def gate_voltage(p: DeviceParams, current: float, vs: float = 0.0) -> float:
         raise ModelError("gate_voltage inverts the saturation current and needs the saturation parameters")
     if not current > 0:
         raise ModelError(f"gate_voltage needs a positive current, not {current}")
-    level = math.sqrt(current / p.is_a)
-    pinch = p.polarity * vs + 2 * p.ut * math.log(math.expm1(level))
+    pinch = p.polarity * vs + p.ut * normalised_pinch(current / p.is_a)
     return p.polarity * (p.vt0_v + p.n * pinch)
 
 

@@ -5,15 +5,12 @@ SIGNOFF ?= signoff
 PAIRS := pair_interdigitated pair_ratio
 SAMPLES := $(PAIRS) mirror_ratio starved_stage mim_bank
 
-# sensor cells drawn from their own table rows, with schematics from xschem
-BLOCKS := ptat_bias
-
 # the size sweep: fixed seeds, two in CI and twenty under make characterise
 PRIMITIVES := matched_pair guard_ring current_mirror starved_inverter mim_array stack
 SEEDS := 1 2
 CHARACTERISE_SEEDS := $(shell seq 1 20)
 SWEPT := $(foreach primitive,$(PRIMITIVES),$(foreach seed,$(SEEDS),$(primitive)_s$(seed)))
-CELLS := $(SAMPLES) $(SWEPT) $(BLOCKS)
+CELLS := $(SAMPLES) $(SWEPT)
 
 # layout check of each cell
 CHECKED_matched_pair := $(PAIRS) $(filter matched_pair_%,$(SWEPT))
@@ -30,7 +27,8 @@ SIZING := build/sizing/device_table.csv build/sizing/device_table.tcl build/sizi
 GENERATED := design/device_table.csv:build/sizing/device_table.csv doc/sizing.rst:build/sizing/sizing.rst \
 	xschem/ptat_bias.sch:build/schematics/ptat_bias.sch
 
-NETLISTS := $(SAMPLES:%=build/netlist/%.spice) $(BLOCKS:%=build/netlist/%.spice)
+# ptat_bias has a schematic and, until it is redrawn, no layout
+NETLISTS := $(SAMPLES:%=build/netlist/%.spice) build/netlist/ptat_bias.spice
 SWEPT_NETLISTS := $(SWEPT:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
@@ -67,7 +65,6 @@ check-layout: $(LAYOUTS) $(NETLISTS) $(SWEPT_NETLISTS)
 	$(foreach kind,$(PRIMITIVES),for cell in $(CHECKED_$(kind)); do \
 	  $(PYTHON) -m moutra.checks $(kind) build/gds/$$cell.gds --netlist build/netlist/$$cell.spice || status=1; \
 	done;) \
-	$(foreach block,$(BLOCKS),$(PYTHON) -m moutra.checks.block $(block) build/gds/$(block).gds || status=1;) \
 	exit $$status
 
 check-generated: $(SIZING) build/schematics/ptat_bias.sch
@@ -95,9 +92,9 @@ signoff-sensor: all
 characterise: build/sizing/device_table.csv
 	$(PYTHON) -m moutra.characterise --table build/sizing/device_table.csv build/characterise doc/primitive_sweep.rst --seeds $(CHARACTERISE_SEEDS)
 
-# I_t/I_s of the extracted bias over temperature at the five corners, outside CI; the plot is committed
-bias-plot: layouts
-	SIGNOFF=$(SIGNOFF) $(PYTHON) -m moutra.bias_curve doc/bias_ratio.png doc/bias_ratio.csv
+# I_t/I_s of the bias schematic over temperature at the five corners, outside CI; the plot is committed
+bias-plot: build/netlist/ptat_bias.spice
+	$(PYTHON) -m moutra.bias_curve doc/bias_ratio.png doc/bias_ratio.csv
 
 pending:
 	@echo "Open items (signoff/pending):"

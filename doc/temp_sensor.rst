@@ -7,38 +7,54 @@ three-stage ring (the TCO), a near-constant current I_s starves a matched ring
 closes a first-order loop between them. The density of ones per DCO cycle
 gives f_t/f_H and, through a one-point trim, the temperature. The sizing notes
 (sections Rings, Phase detector and Leakage) size the rings and the flip-flop.
-Only the bias cell is drawn so far, and this note begins with it.
+Only the bias cell is drawn so far, as a schematic, and this note begins with
+it.
 
 Bias cell
 ---------
 
-ptat_bias makes both currents. The nfet pair M2 (one unit) and M1 (8 units)
-shares a gate, so branch A carries 8 times the current of branch B. The pfet
-diode M3 sits on VDD, and its mirror M4 sits one drop below VDD across the
-triode pfet M5, so the drop across M5 is the difference of the two pfets'
-source-gate voltages, ηV_T ln 8 in weak inversion. That sets
-I_B = ηV_T ln 8 / R5. The gate of M5 is held at VDD - V_SG6 by the pfet diode
-M6, fed by M7, a copy of I_B, so the threshold of M5 cancels against that of
-M6. Every ratio device and every mirror output has a cascode, with gate lines
-vcn and vcp set by the diodes MBN and MBP.
+ptat_bias makes both currents with two voltage-to-current converters of one
+construction. Each converter forces a small voltage across a triode resistor,
+and the two resistors are the same stack of eight pfet_01v8_lvt of 0.42/20, from
+VDD down to node bt or bs, with every gate on VSS and every well on its own
+source. Whatever the stack's resistance does with process, temperature and
+supply, it does in both, so I_t/I_s follows V_PTAT/V_REF, the ratio of the two
+forced voltages.
 
-I_s is the threshold-referenced generator that the I_s study chose (sizing
-notes, I_s study): a string of ten diode-connected pfets divides V_SG6, a
-buffer (MI1, MI2, ML1, ML2, MT and the follower MS) holds the top of the second
-triode pfet R7 at the tap, and the current of R7 plus one copy of I_B (MSH)
-feeds the diode MIS.
+The I_t converter forces V_PTAT, the gate-source difference of the nfet pair
+MA1T (8 units) and MA2T (one unit) at equal currents, which is ηV_T ln 8 in
+weak inversion. The pair cannot take its inputs at VDD, so two matched nfet
+followers shift both inputs down by one V_GS. MF1T follows VDD onto fvt, MF2T
+follows bt onto fbt, and each has its body on its own source. The load mirror
+ML1T and ML2T forces equal currents in the pair, so the loop settles with
+VDD - V(bt) = V_PTAT. The amplifier output ot drives the gate of the pfet pass
+device MPT under the stack, and MPT carries the whole stack current into the
+gate-line diode MDT (gn). The I_s converter is the same loop with a 1:1 pair
+(MA1S and MA2S, each a stack of two), so its offset comes from the followers.
+MF1S has its p-well on the pair's tail tls, one pair V_GS below its source, and
+MF2S has its body on its own source. The difference of their V_GS is the body-
+effect shift of MF1S, and this is V_REF. It rests mostly on the nfet body
+factor rather than on a threshold, and it is sized equal to V_PTAT at 30 C (sizing notes, PTAT
+bias, Sizes).
 
-The start-up has three pull-ups gated by su, each two pfets of 0.42/10 in
-series. MU pulls the gate line gn up, MUN pulls the cascode gate line vcn up,
-and MUR pulls the gate line gc of M5, M6 and R7 down. All three are needed,
-because vcn starts at 0 V and is fed only by a copy of I_B, and gc carries 39
-long gates that only M7 pulls down. MUC (0.42/8) charges the 10 x 10 um
-capacitor CU on su slowly, so the pull-ups stay on until the loop has settled.
-With the first start-up (MU alone, MUC of 4/4 and a 5 x 5 um CU) the ramp of
-the template netlist had not settled 5 ms after the ramp at tt, ss or ff. With
-this one it settles within 0.41 % of the operating point at every point that
-has a nanoamp state (``python3 benches/probes/startup_probe.py``, which
-records the variants tried).
+V_PTAT moves with the pair's current, and with gates on VSS the stack current
+more than doubles from 0.9 to 1.2 V. The tails (MTT, MTS) and the follower
+sinks (MS1T, MS2T, MS1S, MS2S) are therefore mirrored from nb, a bias of their
+own that follows neither VDD nor the pfet corner. In that loop the diode MBA
+and the ratio device MBB (8 units) form a pair whose source difference lands on
+br, across the triode nfet stack MBR, whose gate bg sits on the diode stack MBG.
+The pfet mirror MBP, MBQ and MBS with its cascodes MBPC, MBQC and MBSC feeds
+the three branches, and MBV, fed by MBVS, sets the cascode gate vcp. The loop
+runs its devices at a constant inversion coefficient and carries about 1 nA a
+branch at tt and 27 C.
+
+Only the tail bias needs a start-up. At power-up the MiM CU couples the kick
+node ks up with VDD, and MUK and MUV pull the mirror gate bp and the cascode
+gate vcp down until nb carries current. MUD then discharges ks, so the start-up
+draws nothing once the loop runs. No kick reaches gn or ns. The converters
+start on their own, because each compensation MiM (CCT, CCS, 20 x 20 um) sits
+between the amplifier output and VDD, so the output rises with VDD and holds
+the pass device off until the amplifier's tail runs.
 
 =========== ========= ==================================================
 port        direction function
@@ -49,95 +65,122 @@ gn          output    nfet gate line of I_t, which the rings mirror
 ns          output    nfet gate line of I_s, which the DCO mirrors
 =========== ========= ==================================================
 
-The schematic xschem/ptat_bias.sch is written by ``python3 -m moutra.schematics``
-from the device table, because the stack counts of M5, M6, R7, MBN and MU
-follow the sizing code. The layout is drawn by ``moutra.blocks.ptat_bias`` from
-the same rows. The ratio pair M1 and M2 is a matched pair in common centroid
-(``DAAAABAAAAD``, M2 in the middle of the eight units of M1). The cascodes MC1
-and MC2, the copy M7 and its cascode MC7 stand in one row of single devices,
-so M7 is not laid out to match M2. M3 with its outputs MBNS, MSH and MUC is one
-pfet current mirror, the long devices are stack primitives, and the other
-single devices stand in rows grouped by size and well. M4 and each diode of the
-string have wells of their own, so M3 and M4 sit side by side rather than in
-common centroid. The blocks face a routing channel that carries one met3 track
-a net. ``make check-layout`` runs the primitive checks on the ratio pair, the
-pfet mirror and the five stacks inside the cell (``python3 -m
-moutra.checks.block ptat_bias``). The mirror and stack checks compare the
-layout with a netlist that the primitive's own ``schematic()`` writes from the
-same rows, and the pair check looks at dummies and the centroid only. The cell
-takes 38956 um2 (sign-off run of temp_sensor), 97 % of the 40000 um2 limit of
-the whole sensor, because its blocks stand in two long tiers with no
-compaction.
+Every size comes from the sizing code (sizing notes, PTAT bias), which also
+gives each stack device's V_SD against its overdrive, the headroom of every
+saturated device, each amplifier's loop gain and phase margin, and the tail
+bias's roots. The schematic xschem/ptat_bias.sch is written from the device
+table by ``python3 -m moutra.schematics`` and compared with a fresh copy in
+CI. The cell has no layout yet, so its rows are held on the schematic netlist
+until it is redrawn.
+
+Departures from the customer's description
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The customer's current source has the nfet pair set V_PTAT across a triode
+pfet resistor whose gate is CTAT. We keep the nfet pair and the triode pfet,
+but the resistor's gate sits on VSS, and the near-constant current comes from
+a second, matched converter rather than from a CTAT gate. pfet_01v8_lvt has a
+threshold of about 0.66 V at ss and -40 C, so at 1.0 V only a gate on VSS
+leaves the top device a triode overdrive (about 0.34 V), and a gate above VSS
+would take the stack out of triode at the cold slow corner. The first bias of
+this project tried a CTAT gate from a divided pfet V_SG (sizing notes, I_s
+study, ``python3 benches/probes/bias_study.py``). None of its three generators
+met the process shape, the best missing it by 15.8 C against 1 C, and its pfet
+pair gave no PTAT drop in the kit's models (design review, R2 and R5). A ratio
+of two matched stacks does not need a compensated absolute current.
+
+The pass device is a pfet under the stack, not the long nfet of the plan.
+With an nfet pass the amplifier output sits two nfet V_GS above VSS, which left
+the output mirror only 0.100 V in the plan's probe at fs and -40 C (design
+review, V3). With the pfet it sits one pass V_SG below node B. The pass is
+4/4, so that its V_SG stays above zero at fs and 85 C and the output stays
+above the tail at sf and -40 C (sizing notes, PTAT bias, Sizes). V_REF is taken
+from a follower's body rather than from one of the pair's, which keeps the I_s
+pair a plain matched pair. The follower's V_SB is the pair's V_GS on the
+constant-inversion tail, so it follows neither VDD nor the pfet corner, but it
+carries the nfet threshold's corner shift, which the V_REF study will weigh.
 
 Results
 -------
 
-Each row below runs on the netlist that signoff extracts from the layout, at
+Each row below runs on the netlist that xschem writes from the schematic, at
 the five corners, from the sign-off run of temp_sensor (``make
 signoff-sensor``, signoff 1.6c, 2026-12-23). Every bench ramps VDD from 0 V
-with no initial condition. The limits are our own, and each is chosen so that
-the bias keeps its share of the sensor's rows.
+with no initial condition, and the supply and startup windows open only after
+both gate-line currents have moved by less than 0.1 % over 2 ms. The limits
+are our own, and each is chosen so that the bias keeps its share of the
+sensor's rows.
 
-=================== ================== ========================== ============
-row                 limit              result                     status
-=================== ================== ========================== ============
-bias_current        at most 45 nA      0.58 to 32.9 nA            met
-bias_current_least  at least 10 nA     0.58 nA at fs, 27 C        missed
-ratio_slope         at least 0.15 %/C  -0.51 (ss) to -19.4 (ff)   missed
-ratio_supply        at most 0.3 %      11.4 (fs) to 33.4 % (ff)   missed
-startup             at most 5 %        0.012 % at ss, 27 C        met
-=================== ================== ========================== ============
+=================== ================== ============================ ============
+row                 limit              result                       status
+=================== ================== ============================ ============
+bias_current        at most 45 nA      10.8 to 24.6 nA              met
+bias_current_least  at least 10 nA     10.8 nA at sf, -40 C         met
+ratio_slope         at least 0.15 %/C  0.318 (ss) to 0.352 %/C      met
+ratio_supply        at most 0.3 %      0.129 (sf) to 0.711 % (ss)   missed
+startup             at most 5 %        at most 0.037 %              met
+=================== ================== ============================ ============
 
-The limits come from the sensor's own rows. bias_current (45 nA) keeps the
-stretch row of 150 nA for the whole sensor within reach with the rings and the
-flip-flop at their budgets. bias_current_least (10 nA) holds the cell off its
-low-current state, which draws a few nanoamps at most. ratio_slope (0.15 %/C)
-is the slope the I_s study asked of every generator (sizing notes, I_s study),
-because the resolution step and the trimmed error both grow as the slope falls.
-ratio_supply (0.3 %) is the budget that the Architecture (section PTAT bias)
-sets for the change of I_t/I_s from 0.9 to 1.2 V, so that the reading stays
-well inside the 3 C supply-shift row. startup (5 %) asks that the VDD ramp
-lands on the same point as the operating point of the same netlist, so a second
-state or a slow node shows as a miss. On its nanoamp operating point the whole
-cell draws 19.2 to 32.9 nA, and 23.0 nA at tt and 27 C against the bias budget
-of 25 nA there.
+bias_current (45 nA) keeps the stretch row of 150 nA for the whole sensor
+within reach with the rings and the flip-flop at their budgets, and the cell
+draws 18.1 nA at tt and 27 C against the bias budget of 25 nA there.
+bias_current_least (10 nA) holds the cell off its zero-current state.
+ratio_slope (0.15 %/C) is the least slope of I_t/I_s over every 5 C step,
+because the resolution step and the trimmed error both grow as the slope
+falls. ratio_supply (0.3 %) is the change of I_t/I_s from 0.9 to 1.2 V that
+the Architecture (section PTAT bias) allows, so that the reading stays well
+inside the 3 C supply-shift row. startup (5 %) asks that the ramp lands on the
+same point as the operating point of the same netlist, so a second state or a
+slow node shows as a miss.
 
-The loop has a second state of tens of picoamps per branch. With the start-up
-above the ramp reaches the nanoamp state wherever the netlist has one, but at
-ff, 85 C and at fs, 27 and 85 C there is none, and the cell draws 0.58 to
-7.2 nA. The sizing code finds a single root with a loop gain of 0.79 at those
-points, so the hand analysis and the netlist disagree there. bias_current
-alone passes that state, so bias_current_least asks for at least 10 nA after
-the ramp. The startup row cannot see it either, because the seeded operating
-point lands on the same low state. The ratio bench follows
-temperature from the settled ramp, so its slope at ff, sf and fs is that of
-the collapse, and even at tt the ratio peaks near 25 C and falls towards
-85 C. At 1.2 V the buffer output cannot fall below the amplifier's tail node,
-so R7 is pulled off its tap and I_t/I_s moves by tens of percent. These
-findings are R8 of the design review. The fix the review calls for in R5, a
-PTAT drop from the nfet pair, changes the loop itself and will be judged by
-the same rows.
-
-At tt and 27 C the extracted cell is also compared with the sizing code
-(tests/test_bias_extracted.py). I_B is 1.631 nA against 1.492 nA, within the
-20 % the test allows, but d ln(I_t/I_s)/dT is -0.0183 %/C against +0.133 %/C.
-The netlist filled from the connection template gives -0.0197 %/C, so the I_s
-generator rather than the layout is at fault.
+ratio_supply is missed at tt (0.332 %), ss (0.711 %) and fs (0.534 %), and met
+at ff (0.166 %) and sf (0.129 %). The drops carry their own supply
+dependence, mostly V_REF, whose body bias is the I_s pair's V_GS on a tail
+current that still rises about 2 % from 0.9 to 1.2 V. It is the first open
+figure of the V_REF study that follows. The supply benches print the gate-line
+currents and the 2 ms step at which the window opened. At ss and -40 C I_t
+and I_s read 0.807 and 1.055 nA in the one-unit read device on each gate line and the window opened 6 ms after
+the ramp, and at tt and 27 C they read 1.435 and 1.421 nA and it opened after
+4 ms.
 
 .. figure:: bias_ratio.png
 
-   I_t/I_s of the extracted ptat_bias against temperature at VDD = 1.0 V for the
-   five corners: tt black, ss blue, ff red, sf green, fs orange. The x axis runs
-   from -40 to 85 C with ticks every 20 C, and the y axis from 0 to 1.2 with
-   ticks every 0.2. Each point is an operating point seeded with the one before
-   it, walked from the settled VDD ramp at 27 C up to 85 C and down to -40 C in
-   5 C steps. Generated by ``make bias-plot`` (python3 -m moutra.bias_curve,
-   ngspice-45, 2026-12-23). The figures are in bias_ratio.csv.
+   I_t/I_s of the ptat_bias schematic netlist against temperature at
+   VDD = 1.0 V for the five corners. Each point is an operating point seeded
+   with the one before it, walked from the settled VDD ramp at 27 C up to 85 C
+   and down to -40 C in 5 C steps. Generated by ``make bias-plot`` (python3 -m
+   moutra.bias_curve, ngspice-45). The figures are in bias_ratio.csv.
 
-The curve is flat where the sizing code's hand analysis has it rise by 17 % at tt (from 0.459 at -40 C to 0.539 at 85 C). At tt and
-ss it stays near 0.47 up to about 40 C and then falls. At ff the walk up drops
-to the low state between 45 and 50 C. At fs the settled ramp already sits in
-the low state, and the walk down returns to the nanoamp state only at 0 C. At
-sf the cell keeps its nanoamp state, but below -15 C I_s collapses while I_t
-holds, so the ratio doubles. Each temperature is visited once in one
-direction, so any hysteresis between the two states is not shown.
+I_t/I_s rises at every corner by a factor of 1.52 to 1.59 from -40 to 85 C
+(0.792 to 1.232 at tt), so the rings' lock range must hold a wider swing than
+the design q of 0.70 allows, and the sizing notes (Rings, Lock range) show f_t
+leaving it at both ends. The corners differ mostly by a gain, which the
+one-point trim removes. What the trim leaves is the process shape, which no
+row measures yet. The sizing code's hand analysis puts it at 4.94 C at ss and
+3.97 C at ff against the 1 C of the plan's bias share. The process-shape row
+and the choice of V_REF are the next step.
+
+At tt and 27 C the netlist filled from the connection template is compared
+with the sizing code (tests/test_bias_crosscheck.py, one ngspice run after a
+VDD ramp). The test allows 20 % on each figure.
+
+======================== ======== =========== ======
+figure                   netlist  sizing code status
+======================== ======== =========== ======
+I_t                      5.42 nA  5.11 nA     pass
+I_s                      5.36 nA  5.08 nA     pass
+tail current             0.89 nA  1.05 nA     pass
+V_PTAT                   76.5 mV  76.2 mV     pass
+V_REF                    75.7 mV  75.8 mV     pass
+change from 0.9 to 1.2 V -0.335 % +0.037 %    miss
+======================== ======== =========== ======
+
+The hand analysis counts the drain-induced shift of each device but not the
+output conductance of the tails, so its supply figure is no guide. The miss is
+listed as a failing test case.
+
+The sizing code's headroom table finds one margin missed. At fs, 85 C and
+1.0 V the I_s load mirror output ML1S has 9 mV less than 4 V_T of drain room.
+The tightest room otherwise is the I_s tail sink MTS at fs, -40 C, 5 mV above
+4 V_T, so the 0.9 V cold crossing, which runs outside CI, is expected to take
+that tail out of saturation.

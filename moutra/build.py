@@ -20,11 +20,6 @@ PRIMITIVES = {
     "stack": ("moutra.primitives.stack", "stack"),
 }
 
-# sensor cells drawn from their own rows of the table; their netlists come from xschem
-BLOCKS = {
-    "ptat_bias": ("moutra.blocks.ptat_bias", "ptat_bias"),
-}
-
 # the unit arrangement is a layout choice and stays out of the table
 PAIR_STYLES = {
     "pair_interdigitated": "interdigitated",
@@ -109,9 +104,6 @@ SAMPLES = {
 
 
 def primitive(name: str):
-    if name in BLOCKS:
-        module, function = BLOCKS[name]
-        return getattr(importlib.import_module(module), function), None
     module, function = PRIMITIVES[name]
     module = importlib.import_module(module)
     return getattr(module, function), module.schematic
@@ -120,8 +112,6 @@ def primitive(name: str):
 def plan(rows: list, seeds=sweep.CI_SEEDS) -> dict:
     """Every cell to draw, as (primitive, parameters, whether its netlist is written here)."""
     cells = {name: (kind, sizes(rows, name), False) for name, (kind, sizes) in SAMPLES.items()}
-    for name in BLOCKS:
-        cells[name] = (name, {"rows": [row for row in rows if row.cell == name]}, False)
     for name, (kind, parameters) in sweep.cells(seeds).items():
         cells[name] = (kind, parameters, True)
     return cells

@@ -2,6 +2,9 @@
 
 KIT = "sky130_fd_pr__"
 
+# a bulk that puts each transistor of a stack on its own source, as the resistor stacks have it
+OWN = "own"
+
 
 class TemplateError(ValueError):
     pass
@@ -32,7 +35,8 @@ def kit_instances(device: str, row, nodes: list) -> list:
     for unit in range(1, row.units + 1):
         chain = [source] + [f"{device}_{unit}_{step}" for step in range(1, row.stack)] + [drain]
         for step in range(1, row.stack + 1):
-            lines.append(f"{instance_name(device, row, unit, step)} {chain[step]} {gate} {chain[step - 1]} {bulk} "
+            well = chain[step - 1] if bulk == OWN else bulk
+            lines.append(f"{instance_name(device, row, unit, step)} {chain[step]} {gate} {chain[step - 1]} {well} "
                          f"{model} W={row.w:g} L={row.l:g} nf=1")
     return lines
 

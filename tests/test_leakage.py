@@ -263,11 +263,11 @@ def test_sections_with_every_sensor_cell():
 
 # the sized cells
 
-def test_bias_leak_is_the_three_startup_stacks():
-    # MU, MUN and MUR are equal stacks with the supply across each
+def test_bias_leak_is_the_two_kick_devices():
+    # MUK and MUV are equal devices, counted with the supply across each
     found = leakage.cell_leak(bias.rows(), bias.CELL)
-    assert [device.row.device for device in found.devices if device.counted] == ["MU", "MUN", "MUR"]
-    assert found.total_a == pytest.approx(3 * bias.startup_leak()["leak_a"])
+    assert [device.row.device for device in found.devices if device.counted] == ["MUK", "MUV"]
+    assert found.total_a == pytest.approx(bias.kick_leak()["leak_a"])
 
 
 def test_level_shifter_bound_covers_both_states():

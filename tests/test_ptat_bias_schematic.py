@@ -165,9 +165,22 @@ def test_netlist_holds_kit_devices_only(netlist):
 
 
 def test_stack_is_drawn_as_instances(netlist, rows):
-    stack = next(row.stack for row in rows if row.device == "M5")
+    stack = next(row.stack for row in rows if row.device == "MRT")
     names = [device[0] for device in read_cell(netlist)]
-    assert [name for name in names if re.fullmatch(r"XM5_\d+", name)] == [f"XM5_{step}" for step in range(1, stack + 1)]
+    assert [name for name in names if re.fullmatch(r"XMRT_\d+", name)] == [f"XMRT_{step}" for step in range(1, stack + 1)]
+
+
+def test_stacked_units_are_separate_chains(netlist, rows):
+    row = next(row for row in rows if row.device == "MTT")
+    names = [device[0] for device in read_cell(netlist) if device[0].startswith("XMTT_")]
+    assert sorted(names) == sorted(f"XMTT_{unit}_{step}" for unit in range(1, row.units + 1) for step in range(1, row.stack + 1))
+
+
+def test_resistor_wells_sit_on_their_own_sources(netlist):
+    stack = [(name, nodes) for name, _, _, _, _, nodes in read_cell(netlist) if re.fullmatch(r"XMR[TS]_\d+", name)]
+    assert stack
+    for name, (drain, gate, source, bulk) in stack:
+        assert bulk == source, f"{name}: well on {bulk}, source on {source}"
 
 
 # planted differences
@@ -192,17 +205,18 @@ def shortened_stack(text: str, name: str) -> str:
 
 
 PLANTED = {
-    "drain and source of M3 swapped": lambda text: swap_drain_source(text, "XM3"),
-    "drain and source of one M6 element swapped": lambda text: swap_drain_source(text, "XM6_7"),
-    "an M5 element missing": lambda text: shortened_stack(text, "XM5"),
-    "an R7 element missing": lambda text: re.sub(r"^XMR7_5 .*\n", "", text, flags=re.M),
-    "M1 with seven units": lambda text: re.sub(r"^(XM1 .*) mult=8 m=8", r"\1 mult=7 m=7", text, flags=re.M),
-    "MI2 too wide": lambda text: re.sub(r"^(XMI2 .*) W=2\.0", r"\1 W=2.5", text, flags=re.M),
-    "MD4 too long": lambda text: re.sub(r"^(XMD4 .*) L=2\.0", r"\1 L=4.0", text, flags=re.M),
-    "M4 bulk on VDD": lambda text: re.sub(r"^XM4 b1 pg x x ", "XM4 b1 pg x VDD ", text, flags=re.M),
-    "gates of MI1 and MI2 exchanged": lambda text: text.replace("XMI1 o1 y ", "XMI1 o1 t1 ").replace("XMI2 og t1 ", "XMI2 og y "),
-    "an nfet where the template has a pfet": lambda text: re.sub(r"^(XMSH .*)pfet_01v8_lvt", r"\1nfet_01v8_lvt", text, flags=re.M),
-    "the capacitor plates exchanged": lambda text: text.replace("XCU su VSS ", "XCU VSS su "),
+    "drain and source of MPT swapped": lambda text: swap_drain_source(text, "XMPT"),
+    "drain and source of one MRT element swapped": lambda text: swap_drain_source(text, "XMRT_3"),
+    "an MRT element missing": lambda text: shortened_stack(text, "XMRT"),
+    "an MBR element missing": lambda text: re.sub(r"^XMBR_5 .*\n", "", text, flags=re.M),
+    "MA1T with seven units": lambda text: re.sub(r"^(XMA1T .*) mult=8 m=8", r"\1 mult=7 m=7", text, flags=re.M),
+    "MF1S too wide": lambda text: re.sub(r"^(XMF1S .*) W=1\.0", r"\1 W=1.5", text, flags=re.M),
+    "ML1T too long": lambda text: re.sub(r"^(XML1T .*) L=10\.0", r"\1 L=20.0", text, flags=re.M),
+    "MF1S well on its source, not on the tail": lambda text: text.replace("XMF1S VDD VDD fvs tls ", "XMF1S VDD VDD fvs fvs "),
+    "an MRS element's well on VDD": lambda text: text.replace("XMRS_3 mrs_3 VSS mrs_2 mrs_2 ", "XMRS_3 mrs_3 VSS mrs_2 VDD "),
+    "gates of MA1T and MA2T exchanged": lambda text: text.replace("XMA1T ot fbt ", "XMA1T ot fvt ").replace("XMA2T et fvt ", "XMA2T et fbt "),
+    "an nfet where the template has a pfet": lambda text: re.sub(r"^(XMPT .*)pfet_01v8_lvt", r"\1nfet_01v8_lvt", text, flags=re.M),
+    "the capacitor plates exchanged": lambda text: text.replace("XCCT ot VDD ", "XCCT VDD ot "),
 }
 
 
@@ -216,9 +230,10 @@ def test_planted_difference_fails(netlist, template_devices, planted):
 
 def test_renamed_nets_and_split_units_still_match(netlist, template_devices):
     renamed = re.sub(r"\bnet(\d+)\b", r"inner\1", netlist)
-    renamed = renamed.replace(" a1 ", " left ").replace(" tail ", " common ")
-    split = re.sub(r"^XM3 (.*) mult=8 m=8$", lambda match: "\n".join(f"XM3_{unit} {match.group(1)} mult=1 m=1" for unit in range(1, 9)),
+    renamed = re.sub(r"\btlt\b", "common", re.sub(r"\bnb\b", "tails", renamed))
+    split = re.sub(r"^XMA1T (.*) mult=8 m=8$", lambda match: "\n".join(f"XMA1T_{unit} {match.group(1)} mult=1 m=1" for unit in range(1, 9)),
                    renamed, flags=re.M)
+    assert split != renamed
     compare(read_cell(split), template_devices)
 
 
@@ -246,12 +261,11 @@ def changed_rows(rows: list, device: str, **changes) -> list:
 
 
 @pytest.mark.parametrize("edit, message", [
-    (lambda rows: [row for row in rows if row.device != "MIS"], "MIS: no ptat_bias row"),
+    (lambda rows: [row for row in rows if row.device != "MBR"], "MBR: no ptat_bias row"),
     (lambda rows: rows + [replace(rows[0], device="MX")], "no place for MX"),
-    (lambda rows: [row for row in rows if row.device != "MD3"], "MD1 to MDN"),
-    (lambda rows: changed_rows(rows, "M5", units=2), "cannot be drawn with mult"),
-    (lambda rows: changed_rows(rows, "MT", model="nokit"), "no kit symbol for nokit"),
+    (lambda rows: changed_rows(rows, "MTT", model="nokit"), "no kit symbol for nokit"),
     (lambda rows: changed_rows(rows, "CU", stack=2), "capacitor cannot be stacked"),
+    (lambda rows: changed_rows(rows, "MRT", model="nfet_01v8_lvt"), "only a pfet stack"),
 ])
 def test_generator_refuses_rows_it_cannot_draw(rows, edit, message):
     with pytest.raises(ptat_bias.SchematicError, match=message):
@@ -259,9 +273,14 @@ def test_generator_refuses_rows_it_cannot_draw(rows, edit, message):
 
 
 def test_generator_follows_stack_height(rows):
-    taller = ptat_bias.schematic(changed_rows(rows, "MR7", stack=12))
-    assert "name=MR7_12\n" in taller and "name=MR7_13\n" not in taller
-    assert "name=MR7_12\n" not in ptat_bias.schematic(rows)
+    taller = ptat_bias.schematic(changed_rows(rows, "MRT", stack=12))
+    assert "name=MRT_12\n" in taller and "name=MRT_13\n" not in taller
+    assert "name=MRT_12\n" not in ptat_bias.schematic(rows)
+
+
+def test_generator_follows_stacked_units(rows):
+    wider = ptat_bias.schematic(changed_rows(rows, "MTT", units=3))
+    assert "name=MTT_3_1\n" in wider and "name=MTT_3_1\n" not in ptat_bias.schematic(rows)
 
 
 def test_generator_ignores_other_cells(rows):

@@ -73,9 +73,3 @@ def test_makefile_draws_the_configured_cells():
     pairs = re.search(r"^PAIRS := (.+)$", makefile, re.MULTILINE).group(1).split()
     assert tuple(int(seed) for seed in seeds) == sweep.CI_SEEDS
     assert sorted(pairs + samples) == sorted(build.SAMPLES)
-
-
-def test_makefile_draws_every_block():
-    makefile = (ROOT / "Makefile").read_text()
-    blocks = re.search(r"^BLOCKS := (.+)$", makefile, re.MULTILINE).group(1).split()
-    assert sorted(blocks) == sorted(build.BLOCKS)

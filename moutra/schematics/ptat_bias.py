@@ -1,64 +1,72 @@
 """The ptat_bias schematic, drawn from the device table so that its stacks follow the sizing."""
 
-import re
 from dataclasses import dataclass
+
+from moutra.templates import OWN
 
 CELL = "ptat_bias"
 PORTS = ("VDD", "VSS", "gn", "ns")
 COMMAND = "python3 -m moutra.schematics"
 XSCHEM_HEADER = "v {xschem version=3.4.7 file_version=1.2}"
 
-# diode string: MD1 at VDD down to MDn at gc, each in its own well
-STRING_PREFIX = "MD"
-STRING_TOP = "VDD"
-STRING_BOTTOM = "gc"
-STRING_TAP = "t1"
-
-# drain, gate, source, bulk of each transistor row, and both plates of the capacitor
+# drain, gate, source, bulk of each transistor row, and both plates of each capacitor
 GROUPS = (
-    ("ratio pair and its cascodes", (
-        ("M1", "a1", "gn", "VSS", "VSS"),
-        ("MC1", "pg", "vcn", "a1", "VSS"),
-        ("M2", "a2", "gn", "VSS", "VSS"),
-        ("MC2", "gn", "vcn", "a2", "VSS"),
+    ("tail bias loop", (
+        ("MBA", "nb", "nb", "VSS", "VSS"),
+        ("MBB", "bc", "nb", "br", "VSS"),
+        ("MBC", "bp", "bg", "bc", "VSS"),
+        ("MBR", "br", "bg", "VSS", "VSS"),
+        ("MBG", "bg", "bg", "VSS", "VSS"),
     )),
-    ("pfet pair, M4 in its own well", (
-        ("M3", "pg", "pg", "VDD", "VDD"),
-        ("M4", "b1", "pg", "x", "x"),
-        ("MC4", "gn", "vcp", "b1", "VDD"),
-    )),
-    ("active resistor and its gate bias", (
-        ("M5", "x", "gc", "VDD", "VDD"),
-        ("M6", "gc", "gc", "VDD", "VDD"),
-        ("M7", "c7", "gn", "VSS", "VSS"),
-        ("MC7", "gc", "vcn", "c7", "VSS"),
-    )),
-    ("cascode gates", (
-        ("MBN", "vcn", "vcn", "VSS", "VSS"),
-        ("MBNS", "vcn", "pg", "VDD", "VDD"),
-        ("MBP", "vcp", "vcp", "VDD", "VDD"),
-        ("MBPS", "vcp", "gn", "VSS", "VSS"),
-    )),
-    ("divider string, tap t1 below MD1", None),
-    ("R7 and the buffer that holds y at t1", (
-        ("MR7", "y", "gc", "VDD", "VDD"),
-        ("MI1", "o1", "y", "tail", "VSS"),
-        ("MI2", "og", "t1", "tail", "VSS"),
-        ("MT", "tail", "gn", "VSS", "VSS"),
-        ("ML1", "o1", "o1", "VDD", "VDD"),
-        ("ML2", "og", "o1", "VDD", "VDD"),
-        ("MS", "y", "og", "ns", "VSS"),
-    )),
-    ("I_s gate line with its share of I_B", (
-        ("MIS", "ns", "ns", "VSS", "VSS"),
-        ("MSH", "ns", "pg", "VDD", "VDD"),
+    ("tail bias mirror and its cascode gate", (
+        ("MBP", "bpd", "bp", "VDD", "VDD"),
+        ("MBPC", "bp", "vcp", "bpd", "VDD"),
+        ("MBQ", "bpa", "bp", "VDD", "VDD"),
+        ("MBQC", "nb", "vcp", "bpa", "VDD"),
+        ("MBS", "bpg", "bp", "VDD", "VDD"),
+        ("MBSC", "bg", "vcp", "bpg", "VDD"),
+        ("MBV", "vcp", "vcp", "VDD", "VDD"),
+        ("MBVS", "vcp", "nb", "VSS", "VSS"),
     )),
     ("start-up", (
-        ("MU", "gn", "su", "VDD", "VDD"),
-        ("MUN", "vcn", "su", "VDD", "VDD"),
-        ("MUR", "VSS", "su", "gc", "VDD"),
-        ("MUC", "su", "pg", "VDD", "VDD"),
-        ("CU", "su", "VSS"),
+        ("MUK", "bp", "ks", "VSS", "VSS"),
+        ("MUV", "vcp", "ks", "VSS", "VSS"),
+        ("MUD", "ks", "nb", "VSS", "VSS"),
+        ("CU", "VDD", "ks"),
+    )),
+    ("I_t converter: stack, pass device and gate line", (
+        ("MRT", "bt", "VSS", "VDD", OWN),
+        ("MPT", "gn", "ot", "bt", "VDD"),
+        ("MDT", "gn", "gn", "VSS", "VSS"),
+        ("CCT", "ot", "VDD"),
+    )),
+    ("I_t amplifier, followers in their own wells", (
+        ("MF1T", "VDD", "VDD", "fvt", "fvt"),
+        ("MF2T", "VDD", "bt", "fbt", "fbt"),
+        ("MS1T", "fvt", "nb", "VSS", "VSS"),
+        ("MS2T", "fbt", "nb", "VSS", "VSS"),
+        ("MA1T", "ot", "fbt", "tlt", "tlt"),
+        ("MA2T", "et", "fvt", "tlt", "tlt"),
+        ("MTT", "tlt", "nb", "VSS", "VSS"),
+        ("ML1T", "ot", "et", "VDD", "VDD"),
+        ("ML2T", "et", "et", "VDD", "VDD"),
+    )),
+    ("I_s converter: stack, pass device and gate line", (
+        ("MRS", "bs", "VSS", "VDD", OWN),
+        ("MPS", "ns", "os", "bs", "VDD"),
+        ("MDS", "ns", "ns", "VSS", "VSS"),
+        ("CCS", "os", "VDD"),
+    )),
+    ("I_s amplifier, the VDD follower's well on the tail", (
+        ("MF1S", "VDD", "VDD", "fvs", "tls"),
+        ("MF2S", "VDD", "bs", "fbs", "fbs"),
+        ("MS1S", "fvs", "nb", "VSS", "VSS"),
+        ("MS2S", "fbs", "nb", "VSS", "VSS"),
+        ("MA1S", "os", "fbs", "tls", "tls"),
+        ("MA2S", "es", "fvs", "tls", "tls"),
+        ("MTS", "tls", "nb", "VSS", "VSS"),
+        ("ML1S", "os", "es", "VDD", "VDD"),
+        ("ML2S", "es", "es", "VDD", "VDD"),
     )),
 )
 
@@ -100,21 +108,11 @@ class Device:
         return self.row.device
 
 
-def string_devices(rows: dict) -> list:
-    numbers = sorted(int(name[len(STRING_PREFIX):]) for name in rows if re.fullmatch(rf"{STRING_PREFIX}\d+", name))
-    if len(numbers) < 2 or numbers != list(range(1, len(numbers) + 1)):
-        raise SchematicError(f"the table needs {STRING_PREFIX}1 to {STRING_PREFIX}N with N of at least 2, not {numbers}")
-    taps = [STRING_TOP, STRING_TAP] + [f"d{number}" for number in numbers[1:-1]] + [STRING_BOTTOM]
-    return [(f"{STRING_PREFIX}{number}", taps[number], taps[number], taps[number - 1], taps[number - 1])
-            for number in numbers]
-
-
 def devices(rows) -> list:
     """(title, [Device]) for every group, after checking that every row of the cell is drawn exactly once."""
     by_name = {row.device: row for row in rows if row.cell == CELL}
     groups, used = [], []
     for title, entries in GROUPS:
-        entries = string_devices(by_name) if entries is None else entries
         found = []
         for name, *nodes in entries:
             if name not in by_name:
@@ -125,10 +123,10 @@ def devices(rows) -> list:
                 raise SchematicError(f"{name}: {len(nodes)} nodes for a {row.model}")
             if row.model not in SYMBOLS:
                 raise SchematicError(f"{name}: no kit symbol for {row.model}")
-            if row.stack > 1 and row.units > 1:
-                raise SchematicError(f"{name}: {row.units} units of a {row.stack}-high stack cannot be drawn with mult")
             if capacitor and row.stack > 1:
                 raise SchematicError(f"{name}: a capacitor cannot be stacked")
+            if nodes[-1] == OWN and (capacitor or row.model.startswith("nfet")):
+                raise SchematicError(f"{name}: only a pfet stack can have each well on its own source")
             found.append(Device(row, tuple(nodes)))
             used.append(name)
         groups.append((title, found))
@@ -162,13 +160,13 @@ def field(device: str, name: str) -> str:
     return f'"tcleval($::dev({CELL},{device},{name}))"'
 
 
-def transistor(symbol: str, name: str, device: str, x: int, y: int) -> str:
+def transistor(symbol: str, name: str, device: str, x: int, y: int, units: bool = True) -> str:
     return "\n".join([
         f"C {{{symbol}}} {x} {y} 0 0 {{name={name}",
         f"W={field(device, 'w')}",
         f"L={field(device, 'l')}",
         "nf=1",
-        f"mult={field(device, 'units')}",
+        f"mult={field(device, 'units') if units else 1}",
         "ad=\"'int((nf+1)/2) * W/nf * 0.29'\"",
         "pd=\"'2*int((nf+1)/2) * (W/nf + 0.29)'\"",
         "as=\"'int((nf+2)/2) * W/nf * 0.29'\"",
@@ -198,41 +196,54 @@ def shifted(pins: dict, x: int, y: int) -> dict:
     return {name: (x + dx, y + dy) for name, (dx, dy) in pins.items()}
 
 
-def draw_capacitor(sheet: Sheet, device: Device, x: int, top: int) -> int:
+def draw_capacitor(sheet: Sheet, device: Device, x: int, top: int) -> tuple:
     y = top + MARGIN
     sheet.parts.append(capacitor(SYMBOLS[device.row.model], device.name, x, y))
     pins = shifted(CAP_PINS, x, y)
     sheet.label(device.nodes[0], pins["c0"], "up")
     sheet.label(device.nodes[1], pins["c1"], "down")
-    return 2 * MARGIN
+    return 2 * MARGIN, 1
 
 
-def draw_transistor(sheet: Sheet, device: Device, x: int, top: int) -> int:
-    """A stack from source to drain, element 1 at the source; returns the height used."""
+def draw_transistor(sheet: Sheet, device: Device, x: int, top: int) -> tuple:
+    """Each unit as a stack from source to drain, element 1 at the source; returns the height and columns used.
+
+    Units of a one-high row are one instance with mult. Units of a taller stack are drawn as
+    stacks side by side, because units in parallel with mult would share their inner nodes.
+    """
     drain, gate, source, bulk = device.nodes
     row = device.row
     nfet = row.model.startswith("nfet")
     pins = NFET_PINS if nfet else PFET_PINS
     count = row.stack
     span = (count - 1) * PITCH
+    columns = row.units if count > 1 else 1
 
     # an nfet stack grows upwards from its source, a pfet stack downwards
     first = top + MARGIN + span if nfet else top + MARGIN
     step = -PITCH if nfet else PITCH
-    placed = []
-    for index in range(1, count + 1):
-        y = first + (index - 1) * step
-        name = f"{row.device}_{index}" if count > 1 else row.device
-        sheet.parts.append(transistor(SYMBOLS[row.model], name, row.device, x, y))
-        placed.append(shifted(pins, x, y))
-        sheet.label(gate, placed[-1]["g"], "left")
-        sheet.label(bulk, placed[-1]["b"], "right")
-    for lower, upper in zip(placed, placed[1:]):
-        sheet.wire(lower["d"], upper["s"])
-
-    sheet.label(source, placed[0]["s"], "down" if nfet else "up")
-    sheet.label(drain, placed[-1]["d"], "up" if nfet else "down")
-    return span + 2 * MARGIN
+    for unit in range(1, columns + 1):
+        left = x + (unit - 1) * COLUMN
+        prefix = f"{row.device}_{unit}" if columns > 1 else row.device
+        joints = [source] + [f"{prefix.lower()}_{index}" for index in range(1, count)]
+        placed = []
+        for index in range(1, count + 1):
+            y = first + (index - 1) * step
+            name = f"{prefix}_{index}" if count > 1 else row.device
+            sheet.parts.append(transistor(SYMBOLS[row.model], name, row.device, left, y, units=columns == 1))
+            placed.append(shifted(pins, left, y))
+            sheet.label(gate, placed[-1]["g"], "left")
+            sheet.label(joints[index - 1] if bulk == OWN else bulk, placed[-1]["b"], "right")
+        for index, (lower, upper) in enumerate(zip(placed, placed[1:]), start=1):
+            if bulk == OWN:
+                # the joint is named, so each well can reach its own source
+                sheet.label(joints[index], lower["d"], "down" if nfet else "up")
+                sheet.label(joints[index], upper["s"], "up" if nfet else "down")
+            else:
+                sheet.wire(lower["d"], upper["s"])
+        sheet.label(source, placed[0]["s"], "down" if nfet else "up")
+        sheet.label(drain, placed[-1]["d"], "up" if nfet else "down")
+    return span + 2 * MARGIN, columns
 
 
 def schematic(rows) -> str:
@@ -241,17 +252,18 @@ def schematic(rows) -> str:
     sheet = Sheet()
     notes = [f"T {{Generated by {COMMAND} from the device table. Do not edit.\n"
              f"Sizes, models and unit counts are read from build/sizing/device_table.tcl,\n"
-             f"and the stack heights are those of the table when it was generated.}} "
+             f"and the stack heights and stacked unit counts are those of the table when it was generated.}} "
              f"{PORT_X} -260 0 0 0.3 0.3 {{}}"]
 
     top = 0
     for title, found in groups:
         notes.append(f"T {{{title}}} {PORT_X + 200} {top} 0 0 0.4 0.4 {{}}")
-        height = 0
-        for column, device in enumerate(found):
-            x = column * COLUMN
+        height, column = 0, 0
+        for device in found:
             draw = draw_capacitor if device.row.model.startswith("cap_") else draw_transistor
-            height = max(height, draw(sheet, device, x, top))
+            used, columns = draw(sheet, device, column * COLUMN, top)
+            height = max(height, used)
+            column += columns
         top += height + GROUP_GAP
 
     ports = [f"C {{devices/iopin.sym}} {PORT_X} {-160 + 30 * index} 0 0 {{name=p{index + 1} lab={port}}}"

@@ -30,7 +30,7 @@ ALWAYS = "always"
 EITHER = "either"
 OPEN = "open"
 
-QUIET_ROLES = ("ratio", "pair", "mirror", "cascode", "triode", "diode", "sink", "source", "load", "limiter", "capacitor")
+QUIET_ROLES = ("ratio", "pair", "mirror", "cascode", "triode", "diode", "sink", "source", "load", "limiter", "capacitor", "pass", "follower")
 ALWAYS_ROLES = ("startup",)
 EITHER_ROLES = ("logic", "pullup", "pulldown", "ring_switch", "hysteresis")
 OPEN_ROLES = ("switch",)

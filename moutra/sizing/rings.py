@@ -49,7 +49,8 @@ BANK_GATE_P = (0.42, 2.0)
 MIM_UNIT = (2.0, 2.0)
 BITS = 4
 STAGE_UNITS = 6
-DCO_SPLIT = 2
+# the two converters of the bias give I_t and I_s near equal at 30 C, so both rings take the full gate-line unit
+DCO_SPLIT = 1
 TCO_UNITS = STAGE_UNITS
 DCO_UNITS = STAGE_UNITS // DCO_SPLIT
 LOADS = (3, 2, 1)
@@ -287,8 +288,17 @@ def resolutions(points: tuple) -> dict:
     temps = np.array([p.temp_c for p in points])
     if len(temps) < 2 or np.any(np.diff(temps) <= 0):
         raise RingError("a resolution sweep needs at least two rising temperatures")
-    slopes = np.gradient(np.array([p.mu for p in points]), temps)
-    return {p.temp_c: step(p.f_t, float(slope)) for p, slope in zip(points, slopes)}
+    # a point out of lock gives no reading, so its step and its neighbours' are infinite
+    slopes = np.gradient(np.array([locked_density(p) for p in points]), temps)
+    return {p.temp_c: step(p.f_t, float(slope)) if math.isfinite(slope) else math.inf for p, slope in zip(points, slopes)}
+
+
+def locked_density(p) -> float:
+    """mu of a point, or NaN where f_t lies outside the lock range."""
+    try:
+        return p.mu
+    except RingError:
+        return math.nan
 
 
 def worst_resolution() -> dict:
@@ -359,7 +369,9 @@ def problems() -> list:
             if not lock_held(margin):
                 found.append(f"{corner}: {name} by {100 * margin:.1f}% at {temp_c:g} C, under {100 * LOCK_MARGIN:g}%")
     for corner, (temp_c, step_c) in worst_resolution().items():
-        if not resolution_held(step_c):
+        if math.isinf(step_c):
+            found.append(f"{corner}: no resolution at {temp_c:g} C, where f_t lies outside the lock range")
+        elif not resolution_held(step_c):
             found.append(f"{corner}: resolution {step_c:.3f} C/LSB at {temp_c:g} C, over {RESOLUTION_LIMIT:g}")
     codes = coverage()["codes"]
     found += [f"{corner}: TRIM code {code} leaves no code to spare" for corner, code in codes.items() if not spared(code)]
@@ -504,7 +516,9 @@ def sections() -> list:
         by_temp = {p.temp_c: p for p in points}
         for temp_c in TABLE_TEMPS:
             p = by_temp[float(temp_c)]
-            lines.append([corner, f"{temp_c:g}", _khz(p.f_t), _khz(p.f_h), _khz(p.f_l), f"{p.q:.4f}", f"{p.r:.4f}", f"{p.mu:.3f}"])
+            mu = locked_density(p)
+            lines.append([corner, f"{temp_c:g}", _khz(p.f_t), _khz(p.f_h), _khz(p.f_l), f"{p.q:.4f}", f"{p.r:.4f}",
+                          f"{mu:.3f}" if math.isfinite(mu) else "out of lock"])
     parts.append("Frequencies\n~~~~~~~~~~~\n\n" + fill(f"""
         Each corner at its own TRIM code and CM {cm}, from the bias currents of the hand
         analysis.""") + "\n\n" + list_table(["corner", "T (C)", "f_t (kHz)", "f_H (kHz)", "f_L (kHz)", "q", "r", "mu"], lines))

@@ -29,6 +29,8 @@ ROLES = (
     "logic",
     "hysteresis",
     "capacitor",
+    "pass",
+    "follower",
 )
 
 # the specification's channel lengths for pfet_01v8_lvt, beyond the model's own

@@ -1,1 +1,0 @@
-"""Analog blocks built from the primitives and routed on met2 to met4."""

@@ -11,7 +11,8 @@ placement and wiring are done with klayout.db. Schematics are drawn in xschem.
 `make` runs the sizing code and builds every netlist and layout from its device
 table into `build/`. Besides the sample cells of the device table it draws two
 fixed-seed parameter sets of each primitive (`moutra/sweep.py`), whose netlists
-are written by the primitive's own `schematic()` function. Nothing under
+are written by the primitive's own `schematic()` function. The bias cell
+`ptat_bias` has no layout until it is redrawn for the new schematic. Nothing under
 `build/` is committed, except that the device table and the sizing notes are
 also kept as `design/device_table.csv` and `doc/sizing.rst`, so a change of size
 shows up in review. The bias schematic `xschem/ptat_bias.sch` is written from
@@ -21,8 +22,8 @@ sizing, and is kept and compared in the same way. `make ci` fails when they diff
 
 The sizing code reads its device parameters from `tests/fixtures/device_params.csv`,
 which `python3 -m moutra.sizing.extract tests/fixtures/device_params.csv` takes
-from the kit's models (95 s on two pinned cores for the fifteen geometries of
-2026-12-23). Run it again after changing the list of geometries in
+from the kit's models (140 s on four pinned cores for the fifteen geometries
+with their body-effect sweeps, 2026-12-23). Run it again after changing the list of geometries in
 `moutra/sizing/extract.py`; `make` never runs it.
 
 `make ci` is the test command. It builds, runs the unit tests and the layout
@@ -37,9 +38,9 @@ of `signoff/pending`. `.ci/run` installs what CI needs and calls `make ci`.
 | `make test` | pytest |
 | `make check-layout` | the layout check of each primitive (dummies, centroid, unit counts, guard rings) on every layout built |
 | `make signoff-primitives` | `signoff run signoff/primitives.toml` |
-| `make signoff-sensor` | `signoff run signoff/temp_sensor.toml`: DRC, LVS and extraction of the drawn sensor cells and the rows of the bias cell on its extracted netlist |
+| `make signoff-sensor` | `signoff run signoff/temp_sensor.toml`: DRC, LVS and extraction of the drawn sensor cells, and the rows of the bias cell on its schematic netlist until it is laid out again |
 | `make characterise` | the size sweep: twenty fixed-seed parameter sets of each primitive, drawn, checked and run through signoff's DRC and LVS, tabulated in `doc/primitive_sweep.rst`; not part of CI |
-| `make bias-plot` | I_t/I_s of the extracted bias cell over temperature at the five corners, written to `doc/bias_ratio.png` and `doc/bias_ratio.csv`; not part of CI |
+| `make bias-plot` | I_t/I_s of the bias schematic over temperature at the five corners, written to `doc/bias_ratio.png` and `doc/bias_ratio.csv`; not part of CI |
 | `make pending` | prints the open items |
 | `make ci` | all of the above |
 
@@ -52,7 +53,8 @@ checks. A design is signed off only when the last line of `signoff run` reads
 `SIGNOFF PASS`. A last line of `SIGNOFF OPEN` means that everything that failed
 is on the pending list, which is not a sign-off.
 
-The Python packages are numpy, sympy and klayout, with pytest for the tests.
+The Python packages are numpy, sympy, klayout and matplotlib (for the plots),
+with pytest for the tests.
 Every package that the specification names is served by PyPI, so nothing was
 replaced.
 
@@ -60,7 +62,7 @@ replaced.
 
 | folder | contents |
 |---|---|
-| `moutra/` | the Python package: devices, geometry, primitives, blocks, schematics, checks, sizing, and the loop arithmetic (`moutra.loop`) |
+| `moutra/` | the Python package: devices, geometry, primitives, schematics, checks, sizing, and the loop arithmetic (`moutra.loop`) |
 | `design/` | the committed copy of the generated device table |
 | `xschem/` | schematics and the xschemrc |
 | `benches/` | ngspice testbenches; `benches/probes` holds decks and scripts that try a circuit idea, where ideal elements may stand |

@@ -134,7 +134,7 @@ The figures of D1 to D15 come from hand analysis and single-device ngspice runs 
      - The drop across M5 comes from the pfet pair M3 and M4, and the kit's pfet_01v8_lvt does not give a PTAT drop. Its weak-inversion slope factor falls from about 1.9 at -40 C to 1.55 at 85 C, so eta V_T ln 8 rises only from 79 to 99 mV. At 85 C the pfet carries about 1.5 nA per square at ff and 5 nA per square at fs with V_SG = 0, so the pair cannot stay in weak inversion there. In the study probe the loop's own I_B at tt is 3.02, 2.69 and 3.03 nA at -40, 30 and 85 C, which is not monotonic, and every I_s generator built on it misses the process shape by 16 to 26 C.
      - None in this plan. The nfet_01v8_lvt slope factor stays at 1.34 to 1.37 from -40 to 85 C in the same models, so the drop should come from the nfet pair in weak inversion, as the customer's description of the current source has it, with a flat reference across a second triode resistor on the same gate line. The probe case with ideal drops across two matched triode pfets on the gate line of M6 gives a process shape within 0.10 C and a least slope of 0.177 %/C. This changes the architecture of the bias and needs its own review before the bias cell is drawn.
      - ``python3 benches/probes/bias_study.py core ideal_drops``. PTAT slope and loop tables of the sizing notes.
-     - partly covered: the architecture change was reviewed (V1 to V5) and the bias is drawn at schematic level as two converters whose drops come from nfet pairs and nfet followers only; the ratio_slope row of the sign-off run of temp_sensor on the schematic is met at every corner (least 0.318 %/C at ss), but the hand analysis puts the process shape at 4.94 C at ss and 3.97 C at ff against 1 C (sizing notes, PTAT bias, Figures of X), and no row measures it yet
+     - partly covered: the third review of the architecture change found V1 to V5, and the bias is drawn at schematic level as two converters whose drops come from nfet pairs and nfet followers only; the ratio_slope row of the sign-off run of temp_sensor on the schematic is met at every corner (least 0.318 %/C at ss), but the hand analysis puts the process shape at 4.94 C at ss and 3.97 C at ff against 1 C (sizing notes, PTAT bias, Figures of X), and no row measures it yet
    * - R6
      - serious
      - M6 must reach well into strong inversion for the loop gain of the M5 and M6 loop to approach 0.5, but at ss, -40 C its V_SG is already 0.90 V with the square root of its inversion coefficient near 3. The hand analysis gives a loop gain of 0.75 to 0.80, so any error in the triode resistance is multiplied by about five in I_B. The same point leaves the M6 branch 56 mV short of headroom at 1.0 V (D15).

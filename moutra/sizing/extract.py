@@ -110,6 +110,26 @@ def _plain(value: float):
     return int(value) if float(value).is_integer() else value
 
 
+def control_start() -> list:
+    """Opening of a control block that loops over the temperature grid as $t."""
+    return [
+        "",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "set noaskquit",
+        "* The default gmin of 1e-12 S adds up to 2 pA to each drain, which is most of",
+        "* the off current and a few percent at the low end of the long devices' fit.",
+        "option gmin=1e-15",
+        f"foreach t {' '.join(str(temp) for temp in TEMPERATURES)}",
+    ]
+
+
+def control_end() -> list:
+    return ["  destroy all", "end", "quit", ".endc", "", ".end"]
+
+
 def deck(corner: str, geometries: list, library: str = LIBRARY) -> str:
     start, stop, step = GATE_SWEEP
     lines = [
@@ -131,18 +151,7 @@ def deck(corner: str, geometries: list, library: str = LIBRARY) -> str:
             f"XM{index} d{index} g{index} 0 0 sky130_fd_pr__{model} W={w} L={l} nf=1 m=1",
         ]
     currents = " ".join(f"i(vd{index})" for index in range(len(geometries)))
-    temperatures = " ".join(str(temp) for temp in TEMPERATURES)
-    lines += [
-        "",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "set noaskquit",
-        "* The default gmin of 1e-12 S adds up to 2 pA to each drain, which is most of",
-        "* the off current and a few percent at the low end of the long devices' fit.",
-        "option gmin=1e-15",
-        f"foreach t {temperatures}",
+    lines += control_start() + [
         "  option temp = $t",
         f"  alter vdrain dc = {DRAIN_FIT}",
         f"  dc vgate {start} {stop} {step}",
@@ -156,14 +165,8 @@ def deck(corner: str, geometries: list, library: str = LIBRARY) -> str:
         "  alter vgate dc = 0",
         f"  dc vdrain {OFF_SWEEP[0]} {OFF_SWEEP[1]} {OFF_SWEEP[2]}",
         f"  wrdata off_$t {currents}",
-        "  destroy all",
-        "end",
-        "quit",
-        ".endc",
-        "",
-        ".end",
     ]
-    return "\n".join(lines) + "\n"
+    return "\n".join(lines + control_end()) + "\n"
 
 
 def body_name(v_sb: float) -> str:
@@ -200,33 +203,14 @@ def body_deck(corner: str, geometries: list, library: str = LIBRARY) -> str:
             f"XM{index} d{index} {gate} {source} 0 sky130_fd_pr__{model} W={w} L={l} nf=1 m=1",
         ]
     currents = " ".join(f"i(vd{index})" for index in range(len(geometries)))
-    temperatures = " ".join(str(temp) for temp in TEMPERATURES)
-    lines += [
-        "",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "set noaskquit",
-        "option gmin=1e-15",
-        f"foreach t {temperatures}",
-        "  option temp = $t",
-    ]
+    lines += control_start() + ["  option temp = $t"]
     for v_sb in BODY_SWEEPS:
         lines += [
             f"  alter vsource dc = {v_sb:g}",
             f"  dc vgate {start} {stop} {step}",
             f"  wrdata body_{body_name(v_sb)}_$t {currents}",
         ]
-    lines += [
-        "  destroy all",
-        "end",
-        "quit",
-        ".endc",
-        "",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
+    return "\n".join(lines + control_end()) + "\n"
 
 
 def run_deck(run: Path, corner: str, name: str, text: str) -> None:

@@ -23,12 +23,14 @@ SOURCES := $(shell find moutra -name '*.py')
 SIZING_SOURCES := $(shell find moutra/sizing -type f -not -path '*/__pycache__/*') moutra/devices.py $(wildcard tests/fixtures/*.csv)
 SIZING := build/sizing/device_table.csv build/sizing/device_table.tcl build/sizing/sizing.rst
 
+# cells drawn as schematics from the device table, none of them laid out yet
+SCHEMATICS := ptat_bias tco_ring dco_ring phase_detector
+
 # committed copy, then the file it is built as
 GENERATED := design/device_table.csv:build/sizing/device_table.csv doc/sizing.rst:build/sizing/sizing.rst \
-	xschem/ptat_bias.sch:build/schematics/ptat_bias.sch
+	$(foreach cell,$(SCHEMATICS),xschem/$(cell).sch:build/schematics/$(cell).sch)
 
-# ptat_bias has a schematic and, until it is redrawn, no layout
-NETLISTS := $(SAMPLES:%=build/netlist/%.spice) build/netlist/ptat_bias.spice
+NETLISTS := $(SAMPLES:%=build/netlist/%.spice) $(SCHEMATICS:%=build/netlist/%.spice)
 SWEPT_NETLISTS := $(SWEPT:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
@@ -47,7 +49,7 @@ $(SIZING) &: $(SIZING_SOURCES)
 	$(PYTHON) -m moutra.sizing build/sizing
 
 # schematics drawn from the device table, committed under xschem/
-build/schematics/%.sch: build/sizing/device_table.csv $(wildcard moutra/schematics/*.py)
+$(SCHEMATICS:%=build/schematics/%.sch) &: build/sizing/device_table.csv $(wildcard moutra/schematics/*.py)
 	$(PYTHON) -m moutra.schematics build/schematics --table $<
 
 build/netlist/%.spice: xschem/%.sch build/sizing/device_table.tcl xschem/xschemrc
@@ -67,13 +69,13 @@ check-layout: $(LAYOUTS) $(NETLISTS) $(SWEPT_NETLISTS)
 	done;) \
 	exit $$status
 
-check-generated: $(SIZING) build/schematics/ptat_bias.sch
+check-generated: $(SIZING) $(SCHEMATICS:%=build/schematics/%.sch)
 	@status=0; for pair in $(GENERATED); do \
 	  committed=$${pair%%:*}; built=$${pair#*:}; \
 	  diff -u $$committed $$built || { echo "$$committed differs from $$built; refresh it with make update-generated"; status=1; }; \
 	done; exit $$status
 
-update-generated: $(SIZING) build/schematics/ptat_bias.sch
+update-generated: $(SIZING) $(SCHEMATICS:%=build/schematics/%.sch)
 	@for pair in $(GENERATED); do \
 	  committed=$${pair%%:*}; built=$${pair#*:}; \
 	  mkdir -p $$(dirname $$committed) && cp $$built $$committed && echo "$$committed"; \

@@ -7,8 +7,8 @@ three-stage ring (the TCO), a near-constant current I_s starves a matched ring
 closes a first-order loop between them. The density of ones per DCO cycle
 gives f_t/f_H and, through a one-point trim, the temperature. The sizing notes
 (sections Rings, Phase detector and Leakage) size the rings and the flip-flop.
-Only the bias cell is drawn so far, as a schematic, and this note begins with
-it.
+The bias, the two rings and the flip-flop are drawn as schematics, and none of
+them is laid out yet. This note begins with the bias.
 
 Bias cell
 ---------
@@ -184,3 +184,143 @@ The sizing code's headroom table finds one margin missed. At fs, 85 C and
 The tightest room otherwise is the I_s tail sink MTS at fs, -40 C, 5 mV above
 4 V_T, so the 0.9 V cold crossing, which runs outside CI, is expected to take
 that tail out of saturation.
+
+Rings
+-----
+
+Both rings are three current-starved inverter stages with MiM loads of 3, 2
+and 1 units (2 x 2 um, about 9.25 fF each) on n1, n2 and n3. The input nfet MNR
+mirrors one unit of the bias gate line (gn for the TCO, ns for the DCO) into the
+pfet diode MPR, and MPN copies it into the nfet diode MND, so vbp and vbn starve
+every stage through 6 units each. The current-limited Schmitt trigger on n2
+(MSP1 to MSP3 and MSN1 to MSN3, limited by one unit each of MSPL and MSNL)
+squares the slow stage edge for the flip-flop. A four-bit bank of 1, 2, 4 and
+8 units hangs on n3. A unit is in circuit when its nfet switch MSk ties its
+bottom plate to VSS. A unit that is out has its bottom plate tied to n3 through
+the transmission gate MTNk and MTPk, so it carries no charge and cannot pull
+its plate below VSS when n3 falls (design review, D7).
+
+The two rings differ only in how the bank is driven. In the TCO the bank is
+static on TRIM[3:0], with one inverter a bit for the gate of MTNk. In the DCO a
+unit is in when both BCM and its CM bit are high, through a NAND (MDPkA, MDPkB,
+MDNkA, MDNkB) and an inverter (MEPk, MENk). BCM comes from the flip-flop, so
+the selected part of the bank switches in and out as a whole with the
+bitstream, and CM sets its size.
+
+.. list-table:: tco_ring ports
+   :header-rows: 1
+
+   * - port
+     - direction
+     - function
+   * - VDD, VSS
+     - supply
+     - 1.0 V and ground
+   * - gn
+     - input
+     - nfet gate line of I_t from the bias
+   * - TRIM0 to TRIM3
+     - input
+     - static bank code, high puts units 1, 2, 4 and 8 on n3
+   * - out
+     - output
+     - Schmitt-trigger output, to D of the flip-flop
+
+.. list-table:: dco_ring ports
+   :header-rows: 1
+
+   * - port
+     - direction
+     - function
+   * - VDD, VSS
+     - supply
+     - 1.0 V and ground
+   * - ns
+     - input
+     - nfet gate line of I_s from the bias
+   * - BCM
+     - input
+     - high puts the CM part of the bank on n3 (f_L), low takes it off (f_H)
+   * - CM0 to CM3
+     - input
+     - static code of the switched part Cm
+   * - out
+     - output
+     - Schmitt-trigger output, to CK of the flip-flop
+
+Phase detector
+--------------
+
+The phase detector is a static master-slave D flip-flop with transmission
+gates. Two inverters make the local clock ckb and ckd from CK. The master
+follows D while ckd is low, and the slave takes the master's inverted state
+while ckd is high, so q is D sampled at the rising edge of CK. q drives two
+buffers of two inverters each, one for BCM and one for BO, and a third buffer
+drives CLK from ckd, so the loads on the ports do not reach the flip-flop or
+the DCO.
+
+.. list-table:: phase_detector ports
+   :header-rows: 1
+
+   * - port
+     - direction
+     - function
+   * - VDD, VSS
+     - supply
+     - 1.0 V and ground
+   * - D
+     - input
+     - TCO Schmitt-trigger output
+   * - CK
+     - input
+     - DCO Schmitt-trigger output
+   * - BCM
+     - output
+     - q, to BCM of the DCO
+   * - BO
+     - output
+     - q, the bitstream
+   * - CLK
+     - output
+     - the local clock ckd, buffered
+
+Every schematic is written from the device table by ``python3 -m
+moutra.schematics`` and compared with a fresh copy in CI, and a test compares
+each xschem netlist with a connection template of the cell written apart
+(tests/test_cell_schematics.py).
+
+Ring and flip-flop results
+--------------------------
+
+The ring bench (benches/ring_frequency.sp) feeds each ring's gate line from a
+bench current into a diode of the bias's gate-line size, at the sizing code's
+nominal I_t and I_s of tt and 27 C, and holds that current over temperature,
+so it measures the rings alone. Each window opens only after ten periods in a
+row agree within 0.05 %, and it spans ten cycles. The figures below are from
+``signoff sim signoff/temp_sensor.toml ring_frequency --schematic --corner
+tt`` (signoff 1.6c, 2026-12-23).
+
+===== ========== ========== ========= ======== ===== ============ ============
+T (C) f_t TRIM 2 f_t TRIM 4 f_H       f_L      q     TCO (nA)     DCO (nA)
+===== ========== ========== ========= ======== ===== ============ ============
+-40   90.7 kHz   80.6 kHz   107.3 kHz 75.6 kHz 0.704 14.0 to 14.3 13.8 to 14.8
+27    82.0 kHz   71.7 kHz   95.4 kHz  66.0 kHz 0.692 16.9 to 17.3 16.6 to 17.7
+===== ========== ========== ========= ======== ===== ============ ============
+
+The ring relation of the sizing code gives f_H = 95.7 kHz and f_L = 66.2 kHz
+at tt and 27 C, within 0.4 % of the bench. The rows ring_current_tco (at most
+20 nA) and ring_current_dco (at most 25 nA) hold each ring to its budget of
+the plan at the nominal starve current, at tt, and both are met. q gates
+nothing yet. The bench sweeps only -40 and 85 C besides the corner's own
+temperature, because the whole 5 C grid took 16.8 min a corner at ss, and the
+table of the five corners is printed in every sign-off run but not copied here
+yet.
+
+The phase-detector bench (benches/phase_detector.sp) clocks the flip-flop with
+slow edges of microseconds and moves D's edges across every phase of the
+clock. A capture is wrong when BO after a rising clock edge differs from D at
+that edge outside a 2 us aperture, sits at no valid level, or changes more than
+once between edges. The row pd_errors asks for none at tt, ss and ff at -40 and
+85 C. At ss the flip-flop made 0 wrong captures of 402 at both temperatures
+(``signoff sim signoff/temp_sensor.toml phase_detector --schematic --corner
+ss``), with the longest clock-to-BO delay 316 ns at -40 C.

@@ -1,20 +1,22 @@
-"""The ring relation against a transient of the DCO netlist, and one resolution point by hand."""
+"""The ring relation against a transient of the DCO schematic, and one resolution point by hand."""
 
 import math
-import re
 from pathlib import Path
 
 import pytest
 
+import netlist_compare
 from moutra import spice
+from moutra.schematics import rings as ring_schematics
 from moutra.sizing import bias, rings
 from moutra.spice import END_MARK, SimulationError, read_figures, within
 from moutra.templates import KIT, TemplateError as NetlistError, fill
 
 ROOT = Path(__file__).resolve().parents[1]
-TEMPLATE = ROOT / "tests" / "cases" / "ring_dco.spice"
+SCHEMATIC = ROOT / "xschem" / "dco_ring.sch"
+TEMPLATE = ROOT / "tests" / "cases" / "dco_ring.spice"
 LIBRARY = "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"
-PORTS = ["VDD", "VSS", "ns"] + [f"en{bit}" for bit in range(rings.BITS)] + [f"enb{bit}" for bit in range(rings.BITS)] + ["n1", "n3", "out"]
+PORTS = ring_schematics.DCO_PORTS
 
 TEMP_C = 27.0
 FREQUENCY_TOLERANCE = 0.20
@@ -24,14 +26,13 @@ POINTS_PER_CYCLE = 150
 RUN_SPARE = 1.5
 TIMEOUT_S = 300
 FIGURES = ("f_high", "f_low")
-DRIVERS = re.compile(r"M(D[PN]\d[AB]|E[PN]\d)")
 
 
 
 # netlist
 
 def cell_netlist(template: str, rows: dict) -> str:
-    text, _ = fill(template, rows, rings.DCO, PORTS, optional=DRIVERS.fullmatch)
+    text, _ = fill(template, rows, rings.DCO, PORTS)
     return text
 
 
@@ -46,25 +47,24 @@ def bench_deck(rows: dict, reference_a: float, cm: int, expected: dict) -> str:
         f"Iref VDD ns {reference_a:.6g}",
         f"Xref ns ns 0 0 {KIT}{unit.model} W={unit.w:g} L={unit.l:g} nf=1",
     ]
-    lines += [f"Ven{bit} en{bit} 0 0" for bit in range(rings.BITS)]
-    lines += [f"Venb{bit} enb{bit} 0 {rings.VDD:g}" for bit in range(rings.BITS)]
+    codes = " ".join(f"cm{bit}" for bit in range(rings.BITS))
+    lines += [f"Vcm{bit} cm{bit} 0 {rings.VDD if (cm >> bit) & 1 else 0:g}" for bit in range(rings.BITS)]
     lines += [
-        f"Xdco VDD 0 ns {' '.join(f'en{bit}' for bit in range(rings.BITS))} {' '.join(f'enb{bit}' for bit in range(rings.BITS))} n1 n3 out {rings.DCO}",
-        ".ic v(n1)=1 v(xdco.n2)=0",
+        "Vbcm bcm 0 0",
+        f"Xdco VDD 0 ns bcm {codes} out {rings.DCO}",
+        ".ic v(xdco.n1)=1 v(xdco.n2)=0",
         ".control",
         "set num_threads=1",
     ]
     for name in FIGURES:
         if name == "f_low":
-            for bit in range(rings.BITS):
-                if (cm >> bit) & 1:
-                    lines += [f"alter ven{bit} dc = {rings.VDD:g}", f"alter venb{bit} dc = 0"]
+            lines.append(f"alter vbcm dc = {rings.VDD:g}")
         period = 1 / expected[name]
         stop = RUN_SPARE * (SETTLE_CYCLES + COUNT_CYCLES + 1) * period
         lines += [
             f"tran {period / POINTS_PER_CYCLE:.4g} {stop:.4g} 0 {period / POINTS_PER_CYCLE:.4g}",
-            f"meas tran early when v(n1)={rings.VDD / 2:g} rise={SETTLE_CYCLES}",
-            f"meas tran late when v(n1)={rings.VDD / 2:g} rise={SETTLE_CYCLES + COUNT_CYCLES}",
+            f"meas tran early when v(xdco.n1)={rings.VDD / 2:g} rise={SETTLE_CYCLES}",
+            f"meas tran late when v(xdco.n1)={rings.VDD / 2:g} rise={SETTLE_CYCLES + COUNT_CYCLES}",
             f"let {name} = {COUNT_CYCLES} / (late - early)",
             f"print {name}",
         ]
@@ -102,9 +102,9 @@ def expected() -> dict:
 
 @pytest.fixture(scope="module")
 def measured(rows, expected, tmp_path_factory) -> dict:
-    cell = cell_netlist(TEMPLATE.read_text(), rows)
+    cell = netlist_compare.xschem_netlist(SCHEMATIC, list(rows.values()), tmp_path_factory.mktemp("xschem"))
     deck = bench_deck(rows, expected["reference_a"], rings.cm_code(), expected)
-    return simulate(tmp_path_factory.mktemp("ring_dco"), cell, deck)
+    return simulate(tmp_path_factory.mktemp("dco_ring"), cell, deck)
 
 
 # against ngspice
@@ -179,7 +179,7 @@ def test_reader_refuses_a_frequency_that_is_not_positive(text):
     (lambda text: text.replace("XCL3 n3 VSS", "XCL3 n3 VSS\nXCL3 n3 VSS"), "CL3: appears twice"),
     (lambda text: text.replace("XCL3 n3 VSS", "XCL3 n3 VSS\nCLOAD n3 VSS 5f"), "only kit devices"),
     (lambda text: text.replace("XMNR vbp ns VSS VSS", "XMNR vbp ns VSS"), "takes drain, gate, source and bulk"),
-    (lambda text: text.replace(" n1 n3 out\n", " n1 n3\n", 1), "must open with"),
+    (lambda text: text.replace(" CM3 out\n", " CM3\n", 1), "must open with"),
     (lambda text: text.replace(".ends dco_ring", ""), "must close with"),
 ])
 def test_template_errors_fail(rows, edit, message):
@@ -187,11 +187,10 @@ def test_template_errors_fail(rows, edit, message):
         cell_netlist(edit(TEMPLATE.read_text()), rows)
 
 
-def test_left_out_rows_are_the_switch_drivers(rows):
+def test_template_places_every_row(rows):
     cell = cell_netlist(TEMPLATE.read_text(), rows)
     placed = {line.split()[0][1:].split("_")[0] for line in cell.splitlines()[2:-1]}
-    left = {name for name in rows if name not in placed}
-    assert left == {name for name in rows if DRIVERS.fullmatch(name)} and len(left) == 6 * rings.BITS
+    assert placed == set(rows)
     assert all(f" {KIT}" in line for line in cell.splitlines()[2:-1])
 
 

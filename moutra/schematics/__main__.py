@@ -3,10 +3,15 @@
 import argparse
 from pathlib import Path
 
-from moutra.schematics import ptat_bias
+from moutra.schematics import phase_detector, ptat_bias, rings
 from moutra.sizing import table
 
-SCHEMATICS = {ptat_bias.CELL: ptat_bias.schematic}
+SCHEMATICS = {
+    ptat_bias.CELL: ptat_bias.schematic,
+    rings.TCO: rings.tco_schematic,
+    rings.DCO: rings.dco_schematic,
+    phase_detector.CELL: phase_detector.schematic,
+}
 
 
 def main(argv=None) -> int:

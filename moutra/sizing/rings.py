@@ -423,7 +423,7 @@ def rows() -> list:
                 row(f"MTP{bit}", PFET, BANK_GATE_P, "switch"),
             ]
 
-        # Schmitt trigger on the third node, limited by its own mirror outputs
+        # Schmitt trigger on n2, limited by its own mirror outputs
         found += [
             row("MSPL", PFET, STARVE_P, "source", TRIGGER_UNITS),
             row("MSP1", PFET, TRIGGER_P, "logic"),

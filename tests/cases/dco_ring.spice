@@ -1,5 +1,5 @@
-dco_ring core: starve mirror, three stages, stage loads, bank and Schmitt trigger; the Cm switch drivers are left out
-.subckt dco_ring VDD VSS ns en0 en1 en2 en3 enb0 enb1 enb2 enb3 n1 n3 out
+dco_ring connections: starve mirror, three stages, loads, bank with its gates, Schmitt trigger
+.subckt dco_ring VDD VSS ns BCM CM0 CM1 CM2 CM3 out
 * starve mirror
 XMNR vbp ns VSS VSS
 XMPR vbp vbp VDD VDD
@@ -38,6 +38,31 @@ XC3 n3 b3
 XMS3 b3 en3 VSS VSS
 XMTN3 b3 enb3 n3 VSS
 XMTP3 b3 en3 n3 VDD
+* bank gates, en = BCM and CM
+XMDP0A enb0 BCM VDD VDD
+XMDP0B enb0 CM0 VDD VDD
+XMDN0A enb0 BCM d0 VSS
+XMDN0B d0 CM0 VSS VSS
+XMEP0 en0 enb0 VDD VDD
+XMEN0 en0 enb0 VSS VSS
+XMDP1A enb1 BCM VDD VDD
+XMDP1B enb1 CM1 VDD VDD
+XMDN1A enb1 BCM d1 VSS
+XMDN1B d1 CM1 VSS VSS
+XMEP1 en1 enb1 VDD VDD
+XMEN1 en1 enb1 VSS VSS
+XMDP2A enb2 BCM VDD VDD
+XMDP2B enb2 CM2 VDD VDD
+XMDN2A enb2 BCM d2 VSS
+XMDN2B d2 CM2 VSS VSS
+XMEP2 en2 enb2 VDD VDD
+XMEN2 en2 enb2 VSS VSS
+XMDP3A enb3 BCM VDD VDD
+XMDP3B enb3 CM3 VDD VDD
+XMDN3A enb3 BCM d3 VSS
+XMDN3B d3 CM3 VSS VSS
+XMEP3 en3 enb3 VDD VDD
+XMEN3 en3 enb3 VSS VSS
 * Schmitt trigger on n2
 XMSPL tp vbp VDD VDD
 XMSP1 sp n2 tp VDD

@@ -11,13 +11,14 @@ placement and wiring are done with klayout.db. Schematics are drawn in xschem.
 `make` runs the sizing code and builds every netlist and layout from its device
 table into `build/`. Besides the sample cells of the device table it draws two
 fixed-seed parameter sets of each primitive (`moutra/sweep.py`), whose netlists
-are written by the primitive's own `schematic()` function. The bias cell
-`ptat_bias` has no layout until it is redrawn for the new schematic. Nothing under
+are written by the primitive's own `schematic()` function. The sensor's cells
+(`ptat_bias`, `tco_ring`, `dco_ring` and `phase_detector`) are drawn as
+schematics only, and none has a layout yet. Nothing under
 `build/` is committed, except that the device table and the sizing notes are
 also kept as `design/device_table.csv` and `doc/sizing.rst`, so a change of size
-shows up in review. The bias schematic `xschem/ptat_bias.sch` is written from
-the table by `python3 -m moutra.schematics`, because its stack counts follow the
-sizing, and is kept and compared in the same way. `make ci` fails when they differ from a fresh build, and
+shows up in review. The schematics under `xschem/` are written from the table
+by `python3 -m moutra.schematics`, because their sizes and stack counts follow
+the sizing, and are kept and compared in the same way. `make ci` fails when they differ from a fresh build, and
 `make update-generated` refreshes them.
 
 The sizing code reads its device parameters from `tests/fixtures/device_params.csv`,
@@ -33,12 +34,12 @@ of `signoff/pending`. `.ci/run` installs what CI needs and calls `make ci`.
 | target | what it does |
 |---|---|
 | `make` | device table (`python3 -m moutra.sizing build/sizing`), netlists (xschem) and layouts (Magic, klayout.db) of every cell |
-| `make check-generated` | compares `design/device_table.csv`, `doc/sizing.rst` and `xschem/ptat_bias.sch` with the freshly built copies |
-| `make update-generated` | copies the freshly built table and sizing notes over the committed copies |
+| `make check-generated` | compares `design/device_table.csv`, `doc/sizing.rst` and the four schematics under `xschem/` with the freshly built copies |
+| `make update-generated` | copies the freshly built table, sizing notes and schematics over the committed copies |
 | `make test` | pytest |
 | `make check-layout` | the layout check of each primitive (dummies, centroid, unit counts, guard rings) on every layout built |
 | `make signoff-primitives` | `signoff run signoff/primitives.toml` |
-| `make signoff-sensor` | `signoff run signoff/temp_sensor.toml`: DRC, LVS and extraction of the drawn sensor cells, and the rows of the bias cell on its schematic netlist until it is laid out again |
+| `make signoff-sensor` | `signoff run signoff/temp_sensor.toml`: DRC, LVS and extraction of the drawn sensor cells, and the rows of the bias, the rings and the phase detector on their schematic netlists until they are laid out |
 | `make characterise` | the size sweep: twenty fixed-seed parameter sets of each primitive, drawn, checked and run through signoff's DRC and LVS, tabulated in `doc/primitive_sweep.rst`; not part of CI |
 | `make bias-plot` | I_t/I_s of the bias schematic over temperature at the five corners, written to `doc/bias_ratio.png` and `doc/bias_ratio.csv`; not part of CI |
 | `make pending` | prints the open items |

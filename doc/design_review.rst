@@ -56,7 +56,7 @@ The figures of D1 to D15 come from hand analysis and single-device ngspice runs 
      - When the Cm switch opens with the stage node high, the next fall drives the bottom plate to -0.6 to -1.0 V and the off nfet conducts. Every 1-to-0 step of b_o gains 4 to 11% of T_H, and mu bends by 0.05 to 0.13 in mid-range.
      - In the out state the bottom plate is tied to the stage node through a transmission gate. b_o changes while the Cm node is low.
      - Lock run at tt and 27 C near mu = 0.5, a row of our own, with the lowest bottom-plate voltage reported. The mim_array primitive draws the transmission gate of each bit (MTNk and MTPk between Bk and TOP) beside its VSS switch, and its DRC and LVS run in the primitives configuration.
-     - partly covered: gate drawn in mim_array; lock bench at tt and 27 C not built
+     - partly covered: gate drawn in mim_array and in the bank of both ring schematics, where a test checks that MTNk and MTPk join bk to n3 (tests/test_cell_schematics.py); lock bench at tt and 27 C not built
    * - D8
      - serious
      - A native start-up pull-up with its gate at VSS passes 3 to 12 nA at ff and 85 C, and the kit models it only up to L = 0.9 um. The current enters M1 and pulls V_PTAT down, which costs 6 to 7 C at the hot end.
@@ -86,7 +86,7 @@ The figures of D1 to D15 come from hand analysis and single-device ngspice runs 
      - About 990 ring frequency points and 42 whole-sensor transients, with 6 to 9 s for every ngspice start, take over 45 minutes of CI on 2 cores.
      - The TCO and both DCO states share one netlist, all temperatures of a corner run in one ngspice process, and TRIM is found from two codes and the 1/C law.
      - Each bench timed on two pinned cores when it lands, with the measured table kept in the issue tracker.
-     - open: bench timing on two cores
+     - partly covered: the TCO at two TRIM codes and the DCO with Cm in and out share one netlist in the ring_frequency bench; with the 5 C grid from -40 to 85 C it took 16.8 min a corner at ss on one core (signoff sim, 2026-12-23), so it sweeps -40 and 85 C only and the grid is a listed miss; whole-sensor transients not built
    * - D13
      - minor
      - The plan kept met3 clear over the MiM banks, but met3 is the bottom plate of cap_mim_m3_1 and the top plate reaches met4 through via3.
@@ -146,7 +146,7 @@ The figures of D1 to D15 come from hand analysis and single-device ngspice runs 
      - The architecture describes a swing-limited starved stage. With the limiter devices at the sample sizes (ML pfet 0.42/2, MH nfet 0.42/1) a three-stage ring with two such stages and a plain last stage, as in the reference paper's proposed ring, does not oscillate at tt, 27 C with 10 nA starve bias and 5 fF a node, nor does a ring of three limited stages. With wide limiters (ML 4/2, MH 4/0.5) the first ring runs at 221 kHz and draws 21.28 nA, against 237.5 kHz and 12.63 nA for a ring of plain starved stages at the same bias, so the limiting costs current instead of saving it.
      - The rings use plain starved stages. The starved_inverter primitive keeps the limiter as an option for a later study, and its layout check counts devices of each kind only.
      - ``python3 benches/probes/starved_ring.py`` (tt, 27 C, 10 nA, 5 fF). The DCO and reference ring benches are not built yet.
-     - open: ring benches not built
+     - partly covered: the rings are plain starved stages in their schematics, and the ring_frequency bench at tt, 27 C runs the DCO at 95.4 kHz (Cm out) and 66.0 kHz (Cm in) with 16.6 to 17.7 nA a ring (signoff sim of ring_frequency on the schematic)
    * - R8
      - blocking
      - On the extracted ptat_bias the loop holds a second, low-current state (0.4 to 7 nA of supply current against about 23 nA). With the first start-up (MU alone) the VDD ramp ended there at tt, 85 C and ff, 27 C, although an operating point seeded with the tt bias found the nanoamp state, and the ramp of the template netlist had not settled 5 ms after the ramp at tt, ss or ff. At ff, 85 C and fs, 27 and 85 C the netlist has no nanoamp state at all, although the sizing code finds a single root there, so the startup figure cannot see it. The ratio bench follows temperature from the settled ramp, and the least slope of I_t/I_s reads -0.5 %/C at ss and -19.4 %/C at ff, where the loop drops to the low state between 45 and 50 C. At sf I_s collapses below -15 C while I_t holds (make bias-plot). At 1.2 V the buffer output cannot fall below the amplifier's tail node, so I_t/I_s moves by 11.4 to 33.4 % from 0.9 to 1.2 V.

@@ -1,12 +1,11 @@
 """The phase detector bench: deck conventions, and its capture checks on stand-in flip-flops with known faults."""
 
-import math
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
+
+from bench_log import FigureError, figure, simulate
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "phase_detector.sp"
@@ -14,26 +13,7 @@ FIGURES = (
     "captures", "aperture_captures", "aperture_ns", "valid_bo", "valid_bcm",
     "wrong_value", "wrong_level", "wrong_change", "wrong_captures",
 )
-TIMEOUT_S = 120
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
-
-
-class FigureError(ValueError):
-    pass
-
-
-def figure(log: str, name: str) -> float:
-    """The one value printed as 'name = number'."""
-    found = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)\s*$", log, re.M)
-    if len(found) != 1:
-        raise FigureError(f"{name} is printed {len(found)} times")
-    try:
-        value = float(found[0])
-    except ValueError:
-        raise FigureError(f"{name}: {found[0]!r} is not a number") from None
-    if not math.isfinite(value):
-        raise FigureError(f"{name}: {found[0]!r} is not finite")
-    return value
 
 
 def count(log: str, name: str) -> int:
@@ -255,14 +235,6 @@ def stand_in(cell_text: str, changes: dict | None = None, temp: int = 27) -> str
         else:
             lines.append(line)
     return "\n".join(lines) + "\n"
-
-
-def simulate(deck: str, folder: Path) -> str:
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    (folder / "bench.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=folder, capture_output=True, text=True, timeout=TIMEOUT_S)
-    return result.stdout + result.stderr
 
 
 @pytest.fixture(scope="module")

@@ -2,11 +2,11 @@
 
 import math
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
+
+from bench_log import FigureError, figure, simulate
 
 ROOT = Path(__file__).resolve().parents[1]
 DECKS = {
@@ -21,25 +21,6 @@ INNER_NETS = (
     "bt", "ot", "et", "fvt", "fbt", "tlt",
     "bs", "os", "es", "fvs", "fbs", "tls",
 )
-TIMEOUT_S = 120
-
-
-class FigureError(ValueError):
-    pass
-
-
-def figure(log: str, name: str) -> float:
-    """The one value printed as 'name = number'."""
-    found = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)\s*$", log, re.M)
-    if len(found) != 1:
-        raise FigureError(f"{name} is printed {len(found)} times")
-    try:
-        value = float(found[0])
-    except ValueError:
-        raise FigureError(f"{name}: {found[0]!r} is not a number") from None
-    if not math.isfinite(value):
-        raise FigureError(f"{name}: {found[0]!r} is not finite")
-    return value
 
 
 def run_length(bench: str) -> tuple[int, int]:
@@ -128,14 +109,6 @@ def stand_in(bench: str, cell_current: str = "0", read_t: str = "1n", read_s: st
         else:
             lines.append(line)
     return "\n".join(lines) + "\n"
-
-
-def simulate(deck: str, folder: Path) -> str:
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    (folder / "bench.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=folder, capture_output=True, text=True, timeout=TIMEOUT_S)
-    return result.stdout + result.stderr
 
 
 def drifting(rate: float) -> str:

@@ -2,17 +2,15 @@
 
 import math
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
+from bench_log import FigureError, figure, simulate, values
 from moutra.sizing import bias
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "ring_frequency.sp"
-TIMEOUT_S = 120
 
 RINGS = ("tco_trim2", "tco_trim4", "dco_cm_in", "dco_cm_out")
 FREQUENCY = {"tco_trim2": "ft_trim2_khz", "tco_trim4": "ft_trim4_khz", "dco_cm_in": "fl_khz", "dco_cm_out": "fh_khz"}
@@ -27,32 +25,6 @@ LINE_OHMS = 100e6
 TCO_CODE = "((v(TRIM0) > 0.5) + 2 * (v(TRIM1) > 0.5) + 4 * (v(TRIM2) > 0.5) + 8 * (v(TRIM3) > 0.5))"
 DCO_CODE = "((v(BCM) > 0.5) * ((v(CM0) > 0.5) + 2 * (v(CM1) > 0.5) + 4 * (v(CM2) > 0.5) + 8 * (v(CM3) > 0.5)))"
 TAU = "max(time - ramp, 0)"
-
-
-class FigureError(ValueError):
-    pass
-
-
-def values(log: str, name: str) -> list:
-    """Every value printed as 'name = number', in order."""
-    found = []
-    for text in re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)\s*$", log, re.M):
-        try:
-            value = float(text)
-        except ValueError:
-            raise FigureError(f"{name}: {text!r} is not a number") from None
-        if not math.isfinite(value):
-            raise FigureError(f"{name}: {text!r} is not finite")
-        found.append(value)
-    return found
-
-
-def figure(log: str, name: str) -> float:
-    """The one value printed under name."""
-    found = values(log, name)
-    if len(found) != 1:
-        raise FigureError(f"{name} is printed {len(found)} times")
-    return found[0]
 
 
 def ring_figures(log: str, ring: str, suffix: str = "") -> dict:
@@ -225,14 +197,6 @@ def stand_in(tco_phase: str = steady("100k"), dco_phase: str = steady("100k"), t
         else:
             lines.append(line)
     return "\n".join(lines) + "\n"
-
-
-def simulate(deck: str, folder: Path) -> str:
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    (folder / "bench.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=folder, capture_output=True, text=True, timeout=TIMEOUT_S)
-    return result.stdout + result.stderr
 
 
 def run(folder: Path, **stand_ins) -> tuple:

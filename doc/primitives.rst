@@ -158,8 +158,15 @@ VSS, VDD    rails and rings, on met2
 
 The sample mim_bank has four bits of 2 x 2 um units, nfets of W = 0.42 um,
 L = 1 um and pfets of W = 0.42 um, L = 2 um, in 1286.7 um2 (primitives sign-off
-run, signoff 1.6c, 2026-12-23). The unit size and the switch sizes of the
-sensor's banks are set by the ring sizing, which is not done yet.
+run, signoff 1.6c, 2026-12-23). The ring sizing gives the sensor's banks the
+same unit and switch sizes (sizing notes, Rings, and the device table).
+
+The array is binary in unit count, not in capacitance. An off bit still loads
+TOP with its transmission gate and the wiring of its bottom plates, and the
+bottom plates of neighbouring bits couple to each other. With small units the
+bits are therefore not binary in capacitance, and the extracted mim_bank does
+not rise at three codes when TOP swings from VSS to VDD (failing). The layout
+check counts units and does not see this.
 
 Stack
 -----

@@ -194,18 +194,22 @@ mirrors one unit of the bias gate line (gn for the TCO, ns for the DCO) into the
 pfet diode MPR, and MPN copies it into the nfet diode MND, so vbp and vbn starve
 every stage through 6 units each. The current-limited Schmitt trigger on n2
 (MSP1 to MSP3 and MSN1 to MSN3, limited by one unit each of MSPL and MSNL)
-squares the slow stage edge for the flip-flop. A four-bit bank of 1, 2, 4 and
-8 units hangs on n3. A unit is in circuit when its nfet switch MSk ties its
-bottom plate to VSS. A unit that is out has its bottom plate tied to n3 through
-the transmission gate MTNk and MTPk, so it carries no charge and cannot pull
-its plate below VSS when n3 falls (design review, D7).
+squares the slow stage edge for the flip-flop. Limited to one starve unit, the
+trigger cannot swing the flip-flop's D or CK input, so with the blocks joined
+as the port tables say BO does not toggle at tt and 27 C (failing). A four-bit
+bank of 1, 2, 4 and 8 units hangs on n3. A unit is in circuit when its nfet
+switch MSk ties its bottom plate to VSS. A unit that is out has its bottom
+plate tied to n3 through the transmission gate MTNk and MTPk, so it carries no
+charge and cannot pull its plate below VSS when n3 falls (design review, D7).
 
 The two rings differ only in how the bank is driven. In the TCO the bank is
 static on TRIM[3:0], with one inverter a bit for the gate of MTNk. In the DCO a
 unit is in when both BCM and its CM bit are high, through a NAND (MDPkA, MDPkB,
 MDNkA, MDNkB) and an inverter (MEPk, MENk). BCM comes from the flip-flop, so
 the selected part of the bank switches in and out as a whole with the
-bitstream, and CM sets its size.
+bitstream, and CM sets its size. After a 2 ms supply ramp the DCO with Cm out
+stays at its DC point at ff and 85 C (failing), so with BCM low there is no
+clock.
 
 .. list-table:: tco_ring ports
    :header-rows: 1
@@ -224,7 +228,8 @@ bitstream, and CM sets its size.
      - static bank code, high puts units 1, 2, 4 and 8 on n3
    * - out
      - output
-     - Schmitt-trigger output, to D of the flip-flop
+     - Schmitt-trigger output, to D of the flip-flop (cannot drive it as
+       drawn, see Rings)
 
 .. list-table:: dco_ring ports
    :header-rows: 1
@@ -246,7 +251,8 @@ bitstream, and CM sets its size.
      - static code of the switched part Cm
    * - out
      - output
-     - Schmitt-trigger output, to CK of the flip-flop
+     - Schmitt-trigger output, to CK of the flip-flop (cannot drive it as
+       drawn, see Rings)
 
 Phase detector
 --------------

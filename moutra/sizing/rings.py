@@ -30,9 +30,14 @@ MIM = "cap_mim_m3_1"
 # of size.
 RING_CONSTANT = 1.921
 PROBE_SUPPLY_A = 20.09e-9
+CALIBRATION_TRIM = 2
 
 # The same probe with --trim 0 and --trim 6 ran at 115.1 and 79.18 kHz.
 PROBE_BANK_HZ = {0: 115.1e3, 6: 79.18e3}
+
+# f_H of the ring bench at tt on a held starve current (signoff sim of
+# ring_frequency on the schematic, signoff 1.6c)
+BENCH_F_H_HZ = {-40: 107.3e3, 27: 95.4e3}
 
 # sizes
 STARVE_N = bias.NFET_UNIT
@@ -484,11 +489,17 @@ def sections() -> list:
         The frequency follows f = I/(k V C), with C the mean switched capacitance of a stage
         and V = {VDD:g} V. C counts the MiM units in circuit and the oxide capacitance of the
         gates that a node drives. k = {RING_CONSTANT:g} comes from one transient of the sized TCO
-        at tt and 27 C with TRIM {nominal} (``benches/probes/ring_calibration.py``), and it also
-        absorbs the junction capacitance that C leaves out. Because r, q and mu are ratios, k
+        at tt and 27 C with TRIM {CALIBRATION_TRIM} (``benches/probes/ring_calibration.py``), and it
+        also absorbs the junction capacitance that C leaves out. Because r, q and mu are ratios, k
         enters only through the count M. In that run the TCO drew {PROBE_SUPPLY_A * 1e9:.1f} nA
         against its {BUDGETS_A[TCO] * 1e9:g} nA budget, of which 3 nA go to the two diode branches
         and about 1.2 nA to the Schmitt trigger. The DCO's supply current was not run."""))
+    parts.append(fill(f"""
+        The constant is fitted at tt and 27 C only, and the relation does not hold over
+        temperature. At a held starve current it keeps f_H constant, while the ring bench's f_H at
+        tt falls from {_khz(BENCH_F_H_HZ[-40])} kHz at -40 C to {_khz(BENCH_F_H_HZ[27])} kHz at
+        27 C (signoff sim of ring_frequency on the schematic). The frequencies and margins below
+        are the relation's."""))
 
     # sizes and capacitance
     gate_total = sum(part for part, _ in nodes())
@@ -584,14 +595,17 @@ def sections() -> list:
     shifts = ", ".join(f"{100 * row['r_shift']:.2f}% ({row['shift_c']:.2f} C) at {row['temp_c']:g} C" for row in leak_ratios())
     parts.append("Leakage\n~~~~~~~\n\n" + fill(f"""
         Off current of a stage's switching devices at {LEAK_CORNER} with 1.0 V across, against the
-        starve current of each ring. Each edge slows by its leak, so r moves by {shifts}.""")
+        starve current of each ring. Each edge slows by its leak, so r moves by {shifts}. This
+        counts the switching devices only. At fs and ff, 85 C the pfet of each ring's starve mirror
+        leaks a large part of, or more than, the unit current it mirrors, so the starve currents no
+        longer follow I_t and I_s, and r flattens above 70 C at fs.""")
         + "\n\n" + list_table(["device", "T (C)", "off current (pA)", f"I_leak/({TCO_UNITS} I_t) (%)", f"I_leak/({DCO_UNITS} I_s) (%)"], lines))
 
     missed = problems()
-    text = "Ring margins missed\n~~~~~~~~~~~~~~~~~~~\n\n"
+    text = "Ring margins missed by the relation\n~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~\n\n"
     if missed:
-        text += fill("The hand analysis finds these margins missed.") + "\n\n" + "\n".join(f"- {line}" for line in missed)
+        text += fill("The ring relation and its calibration probe miss these margins.") + "\n\n" + "\n".join(f"- {line}" for line in missed)
     else:
-        text += "The hand analysis finds no ring margin missed."
+        text += "The ring relation and its calibration probe miss no ring margin."
     parts.append(text)
     return ["\n\n".join(parts) + "\n"]

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds the findings of a review of the sensor plan made before any design work (D1 to D15), of a second review of the corrected plan (R1 to R4), of the I_s study of the first bias (R5 and R6), which found faults in the plan itself, of a probe of the starved stage drawn for the rings (R7), of the first sign-off run of the first bias cell (R8), and of a third review of the bias redrawn as two matched converters (V1 to V5), and of a fourth review of the rings and the flip-flop together (W1). The first bias, a beta-multiplier loop with a divided-V_GS generator for I_s, is retired, and the rows that name its devices (M5, M6, R7, MU) record it. Each row gives the failing case, its severity, the fix or the reason for the result, and the test or run that covers it.
+This table holds the findings of a review of the sensor plan made before any design work (D1 to D15), of a second review of the corrected plan (R1 to R4), of the I_s study of the first bias (R5 and R6), which found faults in the plan itself, of a probe of the starved stage drawn for the rings (R7), of the first sign-off run of the first bias cell (R8), of a third review of the bias redrawn as two matched converters (V1 to V5), and of a fourth review of the rings and the flip-flop together (W1). The first bias, a beta-multiplier loop with a divided-V_GS generator for I_s, is retired, and the rows that name its devices (M5, M6, R7, MU) record it. Each row gives the failing case, its severity, the fix or the reason for the result, and the test or run that covers it.
 
 The figures of D1 to D15 come from hand analysis and single-device ngspice runs on the kit's combined models made for the first review, and the covering tests will make them again. The figures of R1 to R8 and of the covering runs of V1 to V5 were made by the probe or run named in the row, run from the project root. The figures of the failing cases of V1 to V5 come from the third review's probe decks, which are not part of the project. Figures quoted as from the sizing notes are printed by ``make sizing`` into the generated sizing notes. A row is closed only by a transistor-level bench of the laid-out cell, so every row is still open or partly covered.
 
